@@ -1,0 +1,76 @@
+mismatch: one sample of the loop, then its settled tuning voltage on the core for the cutoff and the output offset
+.include ../spice/rapgmc_bq1r.spice
+.include ../spice/rapgmc_bq2.spice
+.include ../spice/rapgmc_lp1.spice
+.include clock.sp
+.include slicer.sp
+
+.param vdd=1.8
+vsup vdd 0 {vdd}
+vselect select 0 dc 0
+brange range 0 v = v(vdd) * v(select)
+* enable rises at 0.2 us in the transient and is held high for the operating points after it
+venable enable0 0 pwl(0 0 0.2u 0 0.2002u 1)
+vhold hold 0 dc 0
+benable enable 0 v = v(vdd) * min(1, v(enable0) + v(hold))
+bref vdd iref i = 20u
+rref vdd iref 10meg
+
+* IP FROM ITS BLOCKS
+* as in the top level, except that the core's tuning voltage is split off so that it can be forced
+xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
+xbq1r vdd 0 vbn vbp vcm vcore vtune csw v1 v2 inp inn n2p n2n v0p v0n rapgmc_bq1r
+xbq2 vdd 0 vbn vbp vcm vcore csw n2p n2n n4p n4n rapgmc_bq2
+xlp1 vdd 0 vbn vbp vcm vcore csw n4p n4n outp outn rapgmc_lp1
+xscr vdd 0 phi1 phi2 vcmr v0p v0n rapgmc_scr
+xdda vdd 0 vbn enb v0p v0n v1 v2 vtune rapgmc_dda
+vcore vcore 0 dc 0.9
+
+* DRIVER AND LOAD
+bdrvp drvp 0 v = v(vcm)
+bdrvn drvn 0 v = v(vcm)
+vac drvpa drvp dc 0 ac 0.5
+vacn drvn drvna dc 0 ac 0.5
+rdrvp drvpa inp 200
+rdrvn drvna inn 200
+eslicer vdds 0 vdd 0 1
+xslicer vdds 0 outp outn slicer_load
+
+.control
+set num_threads=1
+save v(vtune) v(outp) v(outn)
+tran 0.5n 6u 0 1n
+meas tran vtune_first avg v(vtune) from=5u to=5.5u
+meas tran vtune_last avg v(vtune) from=5.5u to=6u
+meas tran vtune_settled avg v(vtune) from=5u to=6u
+let vtune_drift_mv = abs(vtune_last - vtune_first) * 1000
+print vtune_drift_mv
+
+* an unsettled loop gives no figures, so that the sample counts as not measured
+if vtune_drift_mv > 0.5
+  echo "the loop had not settled: vtune moved more than 0.5 mV in its last microsecond"
+  quit 1
+end
+
+* CORE AT THE SETTLED TUNING VOLTAGE
+alter vcore dc = vtune_settled
+alter vhold dc = 1
+op
+let offset_mv = (v(outp) - v(outn)) * 1000
+print offset_mv
+ac dec 50 100k 100meg
+let gain = db(v(outp) - v(outn))
+meas ac gain_dc find gain at=100k
+let gain_edge = gain_dc - 3
+meas ac fc_low when gain=gain_edge cross=1
+let fc_low_mhz = fc_low / 1e6
+print fc_low_mhz
+alter vselect dc = 1
+ac dec 50 100k 100meg
+let gain = db(v(outp) - v(outn))
+meas ac gain_dc_high find gain at=100k
+let gain_edge_high = gain_dc_high - 3
+meas ac fc_high when gain=gain_edge_high cross=1
+let fc_high_mhz = fc_high / 1e6
+print fc_high_mhz
+.endc

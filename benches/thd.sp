@@ -1,0 +1,20 @@
+thd: distortion of a 300 mVpp differential 1 MHz tone in the 10 MHz range, whole IP from enable
+.include ../spice/rapgmc.spice
+.include clock.sp
+.include harness.sp
+
+.param vdd=1.8 incm=0
+vsup vdd 0 {vdd}
+venable enable 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+vrange range 0 0
+vtone sig 0 sin(0 150m 1meg)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.vtune)
+tran 0.5n 8.5u 0 1n
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(outp) v(outn) v(xdut.vtune)
+.endc
