@@ -30,14 +30,14 @@ Rminus v0n return_source 100meg
 Xscr vdd vss phi1 phi2 vcmr v0p v0n rapgmc_scr
 
 * SWITCH RESISTANCE
-* Both phases are held on, so each side is two gates in series between its
-* output and the return. The sweep is centred on the vcm of the bias cell
-* at the same corner.
+* Both phases are held on, which puts two gates in series between each output
+* and the return. The sweep is centered on the vcm of the bias cell at the
+* same corner, because vcm follows the NMOS threshold from corner to corner.
 Xbias vdd_aux vss iref vdd_aux vss vbn vbp vcm vcmr_bias v1 v2 enb csw rapgmc_bias
 Iref vdd_aux iref 20u
 Rref vdd_aux iref 1meg
-Ecentre centre vss vcm vss 1
-Voffset level centre 0
+Ecenter center vss vcm vss 1
+Voffset level center 0
 Vtestp ron_p level 10m
 Vtestn ron_n level -10m
 Xron vdd_aux vss vdd_aux vdd_aux level ron_p ron_n rapgmc_scr

@@ -176,3 +176,35 @@ def test_supply_current_magnitude(tmp_path, capsys):
     path = write_waves(tmp_path / "waves.txt", {"time": time, "i(vsup)": 0 * time - 2.5e-3})
     assert measure.main(["supply", str(path), "--stop", "2e-6"]) == 0
     assert capsys.readouterr().out.strip() == "idd_ma = 2.5"
+
+
+def test_raw_overshoot_sees_ringing_that_clock_means_hide():
+    time = np.linspace(0, 3e-6, 300001)
+    values = second_order_step(time, 2e-6, 1.0, 1.02, 0.3, natural=2 * math.pi * 100e6)
+    expected = 100 * math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.09))
+    assert measure.overshoot_pct(time, values, 2e-6, 3e-6, averaged=False) == pytest.approx(expected, abs=1)
+    assert measure.overshoot_pct(time, values, 2e-6, 3e-6) < expected / 2
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, -3e-3), (-3e-3, 1e-3)])
+def test_common_mode_takes_the_worst_node(tmp_path, capsys, first, second):
+    time = np.linspace(0, 2e-6, 4001)
+    flat = 0 * time
+    path = write_waves(tmp_path / "waves.txt", {"time": time, "v(vcm)": flat + 1.0,
+                                                 "v(ap)": flat + 1.1 + first, "v(an)": flat + 0.9 + first,
+                                                 "v(bp)": flat + 1.05 + second, "v(bn)": flat + 0.95 + second})
+    assert measure.main(["common_mode", str(path), "--stop", "2e-6", "--nodes", "a", "b"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_cmfb_prints_the_shared_node_then_the_replica(tmp_path, capsys):
+    time = np.linspace(0, 8e-6, 800001)
+    shared = second_order_step(time, 6e-6, 1.0, 1.02, 0.5, natural=2 * math.pi * 50e6)
+    replica = second_order_step(time, 6e-6, 1.0, 1.02, 0.7)
+    path = write_waves(tmp_path / "waves.txt", {"time": time, "v(xp)": shared + 0.1, "v(xn)": shared - 0.1,
+                                                 "v(v0p)": replica + 0.1, "v(v0n)": replica - 0.1})
+    assert measure.main(["cmfb", str(path), "--start", "6e-6", "--stop", "8e-6"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["overshoot_pct", "overshoot_pct"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.5)
+    assert float(lines[1].split(" = ")[1]) == pytest.approx(100 * math.exp(-math.pi * 0.7 / math.sqrt(0.51)), abs=0.5)

@@ -87,59 +87,80 @@ C {lab_pin.sym} 820 170 0 0 {name=l45 sig_type=std_logic lab=vcm_source}
 C {lab_pin.sym} 820 230 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 200 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {tail headroom, 300 mV} 850 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-C {lab_pin.sym} 1100 -230 0 0 {name=l48 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1100 -170 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {5.4 pF decoupling} 1130 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -430 0 0 {name=l48 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1100 -370 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {5.4 pF decoupling} 1130 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -230 0 0 {name=l50 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1100 -170 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l52 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1100 30 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {code_shown.sym} 800 400 0 0 {name=s1 only_toplevel=false value=".param replica_w=20"}
-T {W of the transconductor input device at its own current density} 800 350 0 0 0.2 0.2 {}
+T {W of the transconductor input device at 20 uA} 800 350 0 0 0.2 0.2 {}
 T {RETURN FOR THE SWITCHED-CAPACITOR RESISTORS} 1400 -700 0 0 0.2 0.2 {}
-T {Exact copy of the vcm branch, so that vcmr tracks vcm without sharing its decoupling} 1400 -660 0 0 0.2 0.2 {}
+T {Copy of the vcm branch with its own decoupling, to keep the sampling charge off vcm} 1400 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M10 L=4 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -630 0 0 {name=l50 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 1620 -570 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -600 0 0 {name=l52 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1620 -600 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -630 0 0 {name=l54 sig_type=std_logic lab=v1_copy}
+C {lab_pin.sym} 1620 -570 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -600 0 0 {name=l56 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1620 -600 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1620 -400 0 0 {name=R4 W=1 L=14.2 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 1620 -430 0 0 {name=l54 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 1620 -370 0 0 {name=l55 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1600 -400 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -430 0 0 {name=l58 sig_type=std_logic lab=v1_copy}
+C {lab_pin.sym} 1620 -370 0 0 {name=l59 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 1600 -400 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1620 -200 0 0 {name=R5 W=1 L=14.2 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 1620 -230 0 0 {name=l57 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1620 -170 0 0 {name=l58 sig_type=std_logic lab=v2_copy}
-C {lab_pin.sym} 1600 -200 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -230 0 0 {name=l61 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 1620 -170 0 0 {name=l62 sig_type=std_logic lab=v2_copy}
+C {lab_pin.sym} 1600 -200 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M11 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l60 sig_type=std_logic lab=v2_copy}
-C {lab_pin.sym} 1620 30 0 0 {name=l61 sig_type=std_logic lab=vcmr_source}
-C {lab_pin.sym} 1580 0 0 0 {name=l62 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1620 0 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -30 0 0 {name=l64 sig_type=std_logic lab=v2_copy}
+C {lab_pin.sym} 1620 30 0 0 {name=l65 sig_type=std_logic lab=vcmr_source}
+C {lab_pin.sym} 1580 0 0 0 {name=l66 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 1620 0 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1620 200 0 0 {name=R6 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l64 sig_type=std_logic lab=vcmr_source}
-C {lab_pin.sym} 1620 230 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1600 200 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {lab_pin.sym} 1900 -230 0 0 {name=l67 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1900 -170 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {10.8 pF, absorbs the sampling charge} 1930 -220 0 0 0.2 0.2 {}
-T {LOGIC} 2400 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 -430 0 0 {name=l69 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2620 -370 0 0 {name=l70 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 -400 0 0 {name=l71 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2620 -400 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 -230 0 0 {name=l73 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2620 -170 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2580 -200 0 0 {name=l75 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2620 -200 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=M14 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -430 0 0 {name=l77 sig_type=std_logic lab=csw}
-C {lab_pin.sym} 3020 -370 0 0 {name=l78 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2980 -400 0 0 {name=l79 sig_type=std_logic lab=range}
-C {lab_pin.sym} 3020 -400 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {drives 0.5 pF of switch gates} 3050 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -200 0 0 {name=M15 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -230 0 0 {name=l81 sig_type=std_logic lab=csw}
-C {lab_pin.sym} 3020 -170 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 -200 0 0 {name=l83 sig_type=std_logic lab=range}
-C {lab_pin.sym} 3020 -200 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 170 0 0 {name=l68 sig_type=std_logic lab=vcmr_source}
+C {lab_pin.sym} 1620 230 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 200 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -400 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -430 0 0 {name=l71 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 1900 -370 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {10.8 pF, absorbs the sampling charge} 1930 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -200 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -230 0 0 {name=l73 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 1900 -170 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 0 {name=l75 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 1900 30 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -400 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -430 0 0 {name=l77 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 2100 -370 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -230 0 0 {name=l79 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 2100 -170 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l81 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 2100 30 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {LOGIC} 2500 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -400 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -430 0 0 {name=l83 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2720 -370 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 -400 0 0 {name=l85 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 2720 -400 0 0 {name=l86 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -230 0 0 {name=l87 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2720 -170 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 -200 0 0 {name=l89 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 2720 -200 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -400 0 0 {name=M14 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -430 0 0 {name=l91 sig_type=std_logic lab=csw}
+C {lab_pin.sym} 3120 -370 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3080 -400 0 0 {name=l93 sig_type=std_logic lab=range}
+C {lab_pin.sym} 3120 -400 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {drives 0.5 pF of switch gates} 3150 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -200 0 0 {name=M15 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -230 0 0 {name=l95 sig_type=std_logic lab=csw}
+C {lab_pin.sym} 3120 -170 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3080 -200 0 0 {name=l97 sig_type=std_logic lab=range}
+C {lab_pin.sym} 3120 -200 0 0 {name=l98 sig_type=std_logic lab=vss}

@@ -55,7 +55,7 @@ C {lab_pin.sym} -380 230 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 200 0 0 {name=l31 sig_type=std_logic lab=phi2_low}
 C {lab_pin.sym} -380 200 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {SWITCHED-CAPACITOR RESISTORS} -50 -900 0 0 0.2 0.2 {}
-T {Low-threshold transmission gates, 102 ohm worst case at ss_cold over vcm +-150 mV} -50 -860 0 0 0.2 0.2 {}
+T {Low-threshold gates keep Ron under 120 ohm near vcm at ss_cold, where standard-threshold gates have a dead zone} -50 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=M9 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l33 sig_type=std_logic lab=v0p}
 C {lab_pin.sym} 20 -570 0 0 {name=l34 sig_type=std_logic lab=sample_p}
