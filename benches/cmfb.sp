@@ -23,10 +23,10 @@ rcmb cmbs cmb 1k
 * bq1's C2 node in the 20 MHz range: feed cell, resistor cell, and the inputs of three more cells
 xa vdd 0 vbn vbp cma vtune vcm vcm xp xn rapgmc_gm
 xb vdd 0 vbn vbp cmb vtune xn xp xp xn rapgmc_gm
-xc2fp xp 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
-xc2fn xn 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
-xc2sp xp b2p sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
-xc2sn xn b2n sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
+xc2fp xp 0 sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+xc2fn xn 0 sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+xc2sp xp b2p sky130_fd_pr__cap_mim_m3_1 W=16.9 L=16.9
+xc2sn xn b2n sky130_fd_pr__cap_mim_m3_1 W=16.9 L=16.9
 xs2p b2p csw 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
 xs2n b2n csw 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
 cwp xp 0 20f

@@ -1,4 +1,4 @@
-rapgmc_dda up and down currents, Gm, offset and output range
+rapgmc_dda up and down currents, Gm, offset and balance over the output range
 
 .include ../build/xschem/rapgmc_dda.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -23,7 +23,9 @@ rref3 v2 vdio 10k
 xmdio vdio vdio vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1
 
 * REPLICA OUTPUTS
-vdiff diff 0 0.2
+* The error is (v1 - v2) - diff, and vstep adds a step after the hold is released.
+vdiff diff0 0 0.2
+vstep diff diff0 0
 bsrcp srcp 0 v = v(vcm) + v(diff)/2
 bsrcn srcn 0 v = v(vcm) - v(diff)/2
 rsrcp srcp v0p 2.5k
@@ -32,57 +34,112 @@ c0p v0p vss 20p
 c0n v0n vss 20p
 
 * HOLD NODE
-vhold vtune 0 0.9
+* The switch forces vtune for the DC sweeps and lets it go at 0.1 us in the transients.
+vhold hold 0 0.9
+shold hold vtune release 0 swhold
+vrelease release 0 pwl(0 1 0.1u 1 0.101u 0)
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e13
+
+* TUNING LOAD
+* The triode gates of the transconductors on vtune
+xload vcm vtune vcm vss sky130_fd_pr__nfet_01v8_lvt L=2 W=144 nf=24
 
 xdda vdd vss vbn enb v0p v0n v1 v2 vtune rapgmc_dda
 
 .control
 set num_threads=1
-save vtune v1 v2 vcm diff vsup#branch vhold#branch
+save vtune v1 v2 vsup#branch vhold#branch @c.xdda.xc1.c1[i]
+let vtop = vsupply - 0.3
+set vtop = "$&vtop"
 
-* TRANSFER AROUND LOCK
-dc vdiff -0.1 0.6 0.002
+* BALANCE AT MID RANGE
+* A missing crossing reports 999 mV.
+dc vdiff 0.1 0.3 0.0001
 let iout = vhold#branch * 1e6
 let idd = -vsup#branch * 1e6
-let gm = -deriv(iout)
 let ref = v(v1) - v(v2)
-meas dc i_up_ua find iout at=0
-meas dc i_dn_signed find iout at=0.4
+let vzero = 1
 meas dc vzero when iout=0
 meas dc ref_v find ref at=0.2
-meas dc gm_dda_us find gm at=$&vzero
 meas dc idd_ua find idd at=$&vzero
-let i_down_ua = abs(i_dn_signed)
-let updown_ratio = max(i_up_ua, i_down_ua) / min(i_up_ua, i_down_ua)
 let offset_mv = (vzero - ref_v) * 1000
-print i_up_ua i_down_ua updown_ratio gm_dda_us offset_mv idd_ua
+if vzero = 1
+  let offset_mv = 999
+end
+set vzero = "$&vzero"
+set offset_mv = "$&offset_mv"
+set idd_ua = "$&idd_ua"
 
-* OUTPUT RANGE
-let vlow = vzero - 0.01
-let vhigh = vzero + 0.01
-set vlow = $&vlow
-set vhigh = $&vhigh
-alter vdiff dc = $vlow
-dc vhold 0 $&vsupply 0.01
-let ilow = vhold#branch
-alter vdiff dc = $vhigh
-dc vhold 0 $&vsupply 0.01
-let gmout = (dc2.ilow - vhold#branch) / 0.02 * 1e6
-meas dc gm_mid find gmout at=0.9
-let half = gm_mid / 2
+* BALANCE AT THE ENDS OF THE RANGE
+alter vhold dc = 0.3
+dc vdiff 0.1 0.3 0.0001
+let iout = vhold#branch * 1e6
+let vz_low = 1
+meas dc vz_low when iout=0
+let balance_low_mv = (vz_low - $vzero) * 1000
+if vz_low = 1
+  let balance_low_mv = 999
+end
+set balance_low_mv = "$&balance_low_mv"
+alter vhold dc = $vtop
+dc vdiff 0.1 0.3 0.0001
+let iout = vhold#branch * 1e6
+let vz_high = 1
+meas dc vz_high when iout=0
+let balance_high_mv = (vz_high - $vzero) * 1000
+if vz_high = 1
+  let balance_high_mv = 999
+end
+set balance_high_mv = "$&balance_high_mv"
 
-* A missing crossing leaves the rail value set here.
-let out_min_v = 0
-let out_max_v = vsupply
-meas dc out_min_v when gmout=$&half cross=1
-meas dc out_max_v when gmout=$&half cross=last
+* GM FROM SMALL STEPS
+* The current in the cell's hold capacitor C1 is averaged once the release transient has settled.
+alter vdiff dc = $vzero
+alter vhold dc = 0.9
+alter @vstep[pwl] = [ 0 0 0.1u 0 0.101u -0.005 ]
+tran 2n 1.2u
+let icap = -@c.xdda.xc1.c1[i] * 1e6
+meas tran i_plus avg icap from=0.6u to=1.1u
+set i_plus = "$&i_plus"
+alter @vstep[pwl] = [ 0 0 0.1u 0 0.101u 0.005 ]
+tran 2n 1.2u
+let icap = -@c.xdda.xc1.c1[i] * 1e6
+meas tran i_minus avg icap from=0.6u to=1.1u
+let gm_dda_us = ($i_plus - i_minus) / 0.01
+set gm_dda_us = "$&gm_dda_us"
 
-* Balance drift is the output current over Gm, referred to the input in mV.
-let drift = (dc2.ilow + vhold#branch) / 2 / gm_mid * 1e9
-let vtop = vsupply - 0.2
-meas dc drift_low_mv find drift at=0.3
-meas dc drift_high_mv find drift at=$&vtop
-print out_min_v out_max_v drift_low_mv drift_high_mv
+* SLEWING
+* The hold is released at balance, and the 200 mV error is stepped in 0.2 us later.
+let step_up = -$vzero
+let step_down = 0.4 - $vzero
+set step_up = "$&step_up"
+set step_down = "$&step_down"
+alter vdiff dc = $vzero
+alter vhold dc = 0.3
+alter @vstep[pwl] = [ 0 0 0.3u 0 0.301u $step_up ]
+tran 2n 2u
+let icap = -@c.xdda.xc1.c1[i] * 1e6
+meas tran t_up_a when v(vtune)=0.6 rise=1
+meas tran t_up_b when v(vtune)=1.0 rise=1
+meas tran i_up_ua avg icap from=$&t_up_a to=$&t_up_b
+set i_up_ua = "$&i_up_ua"
+alter vhold dc = $vtop
+alter @vstep[pwl] = [ 0 0 0.3u 0 0.301u $step_down ]
+tran 2n 2u
+let icap = -@c.xdda.xc1.c1[i] * 1e6
+meas tran t_down_a when v(vtune)=1.0 fall=1
+meas tran t_down_b when v(vtune)=0.6 fall=1
+meas tran i_down_signed avg icap from=$&t_down_a to=$&t_down_b
+
+let i_up_ua = $i_up_ua
+let i_down_ua = abs(i_down_signed)
+let updown_ratio = max(i_up_ua, i_down_ua) / min(i_up_ua, i_down_ua)
+let gm_dda_us = $gm_dda_us
+let offset_mv = $offset_mv
+let idd_ua = $idd_ua
+let balance_low_mv = $balance_low_mv
+let balance_high_mv = $balance_high_mv
+print i_up_ua i_down_ua updown_ratio gm_dda_us offset_mv idd_ua balance_low_mv balance_high_mv
 .endc
 
 .end

@@ -46,15 +46,15 @@ C {lab_pin.sym} 420 -170 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 -200 0 0 {name=l19 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {20 uA into the vbp diode} 450 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M6 L=4 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 0 {name=l21 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 420 -370 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M6 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -370 0 0 {name=l22 sig_type=std_logic lab=vbp_drain}
 C {lab_pin.sym} 380 -400 0 0 {name=l23 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {vbp diode, 2 um/uA} 450 -420 0 0 0.2 0.2 {}
+T {vbp diode, 2 um/uA, 20 um fingers like the fixed loads} 450 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l25 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 420 230 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 230 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 200 0 0 {name=l27 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 420 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {capa.sym} 200 400 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
@@ -62,9 +62,9 @@ C {lab_pin.sym} 200 370 0 0 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 200 430 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {wire load estimate} 230 380 0 0 0.2 0.2 {}
 T {COMMON-MODE REFERENCE, V1 AND V2} 600 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=M8 L=4 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -630 0 0 {name=l31 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 820 -570 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=M8 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -630 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -570 0 0 {name=l32 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 780 -600 0 0 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 -600 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 820 -400 0 0 {name=R1 W=1 L=14.2 model=res_high_po mult=1 spiceprefix=X}
@@ -101,9 +101,9 @@ C {code_shown.sym} 800 400 0 0 {name=s1 only_toplevel=false value=".param replic
 T {W of the transconductor input device at 20 uA} 800 350 0 0 0.2 0.2 {}
 T {RETURN FOR THE SWITCHED-CAPACITOR RESISTORS} 1400 -700 0 0 0.2 0.2 {}
 T {Copy of the vcm branch with its own decoupling, to keep the sampling charge off vcm} 1400 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M10 L=4 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -630 0 0 {name=l54 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 1620 -570 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M10 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -630 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -570 0 0 {name=l55 sig_type=std_logic lab=v1_copy}
 C {lab_pin.sym} 1580 -600 0 0 {name=l56 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 -600 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1620 -400 0 0 {name=R4 W=1 L=14.2 model=res_high_po mult=1 spiceprefix=X}
@@ -164,3 +164,23 @@ C {lab_pin.sym} 3120 -230 0 0 {name=l95 sig_type=std_logic lab=csw}
 C {lab_pin.sym} 3120 -170 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 -200 0 0 {name=l97 sig_type=std_logic lab=range}
 C {lab_pin.sym} 3120 -200 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {VBP DIODE CASCODE} 350 480 0 0 0.2 0.2 {}
+T {The vbp diode sits under a cascode biased like the cell's load cascode, so that
+it runs at the small source-drain voltage of the fixed loads.} 350 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=M16 L=0.5 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l99 sig_type=std_logic lab=vbp_drain}
+C {lab_pin.sym} 380 700 0 0 {name=l100 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 420 730 0 0 {name=l101 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 420 700 0 0 {name=l102 sig_type=std_logic lab=vdd}
+T {about the density of the load cascodes} 350 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=M17 L=3 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 670 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 700 0 0 {name=l104 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 620 730 0 0 {name=l105 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 620 700 0 0 {name=l106 sig_type=std_logic lab=vdd}
+T {copy of the cell's cascode bias, 3 uA} 560 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M18 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l107 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 580 900 0 0 {name=l108 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 620 930 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 900 0 0 {name=l110 sig_type=std_logic lab=vss}

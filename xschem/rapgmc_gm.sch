@@ -58,13 +58,13 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M9 L=0.5 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M9 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 20 430 0 0 {name=l35 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 20 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {common-mode load, 18 uA} -40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M10 L=0.5 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {common-mode load, fast third of 18 uA} -40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M10 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 400 0 0 {name=l38 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 220 430 0 0 {name=l39 sig_type=std_logic lab=cp}
@@ -80,40 +80,40 @@ C {lab_pin.sym} 620 370 0 0 {name=l45 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 580 400 0 0 {name=l46 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 620 430 0 0 {name=l47 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=M13 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=M13 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=l50 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 820 430 0 0 {name=l51 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 820 400 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {CMFB mirror input, 12 uA} 760 460 0 0 0.2 0.2 {}
+T {CMFB mirror input, 12 uA, 4 um fingers like the loads} 760 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=M14 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l53 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 980 400 0 0 {name=l54 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1020 430 0 0 {name=l55 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1020 400 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=M15 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=M15 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 400 0 0 {name=l58 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1220 430 0 0 {name=l59 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1220 400 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {dummy diode for sense drain balance} 1160 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M16 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {dummy diode, copy of M13 for sense drain balance} 1160 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M16 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l61 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1380 400 0 0 {name=l62 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1420 430 0 0 {name=l63 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1420 400 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {CMFB sense pairs} 1360 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M17 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {CMFB sense pairs, 16 um2, W/L=4 to stay linear over the output swing} 1360 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M17 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l65 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 830 0 0 {name=l67 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 20 800 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M18 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M18 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l69 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 180 800 0 0 {name=l70 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 830 0 0 {name=l71 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 220 800 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M19 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M19 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l73 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 380 800 0 0 {name=l74 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 830 0 0 {name=l75 sig_type=std_logic lab=tb}
@@ -147,3 +147,21 @@ T {wire load estimate} -40 1260 0 0 0.2 0.2 {}
 C {capa.sym} 200 1200 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 200 1170 0 0 {name=l95 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 200 1230 0 0 {name=l96 sig_type=std_logic lab=sn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=M24 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 800 0 0 {name=l98 sig_type=std_logic lab=cmfb_slow}
+C {lab_pin.sym} 1420 830 0 0 {name=l99 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1420 800 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {common-mode load, slow two thirds} 1360 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=M25 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 800 0 0 {name=l102 sig_type=std_logic lab=cmfb_slow}
+C {lab_pin.sym} 1620 830 0 0 {name=l103 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1620 800 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=R1 W=0.35 L=1500 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l105 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1820 830 0 0 {name=l106 sig_type=std_logic lab=cmfb_slow}
+C {lab_pin.sym} 1800 800 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {About 1.4 MOhm. The slow loads carry two thirds of the CMFB current but their
+gates lag behind R1, so the loop crosses over on the fast third alone and the
+large L=2 gates stay out of its phase margin.} 1860 760 0 0 0.2 0.2 {}

@@ -1,0 +1,25 @@
+# Design notes
+
+Failures met while building rapgmc, with their cause and fix. Figures are from schematic runs at the corner named.
+
+## Bias and switched-capacitor resistors
+
+- **res_high_po sheet resistance.** We first sized poly resistors at 2 kOhm/sq. The kit's res_high_po measures about 325 ohm/sq plus about 380 ohm of end resistance at W=1 um (10.9 kOhm for W=0.35 um, L=10 um). Every resistor is now sized from simulation.
+- **v1/v2 midpoint.** A separate v1/v2 string hung on the vcm node gave a midpoint 1.05 mV off vcm and put vcmr 4.2 mV off vcm, because about 0.2 uA of mirror mismatch flowed into the 18 kOhm vcm branch. The two resistors now sit inside the vcm branch with the replica's gate at their midpoint, which removes the error at every corner and saves a branch.
+- **Switch resistance at ss_cold.** A 30/60 um lvt transmission gate still reached 304 ohm at the low end of vcm +-150 mV at ss_cold. The gates are 40/180 um, 105 ohm at ss_cold (Ron Cs 0.94 ns).
+- **Calibrated Cs.** The cycle-mean resistance was expected at (1 + d)/(fclk Cs) with d = 3.2 %. The switch parasitics on the sampling node add about 3 % to Cs, so fclk Cs Rs reads 0.998 at tt and Cs is set by the `scr_cal` run (8.00 pF, `scr_cal` at tt: 2495 ohm).
+
+## Transconductor
+
+- **CMFB mirror threshold.** With a pfet_01v8 CMFB mirror, |Vt| near 1.2 V at ss_cold left the diode node at 0.31 V, pushed the sense pairs into triode and gave -15 mV of common-mode error. The mirror is pfet_01v8_lvt, which puts the node at 0.84 V.
+- **Channel-length modulation in the CMFB mirror.** The mirror diode sat at VSD = VSG while the loads sat at vdd - vcm, which gave 6 to 20 mV of common-mode error over corners. A cascode shared by the fixed and CMFB-driven parts of each load, with a cascoded diode, makes the two VSDs equal.
+- **CMFB overshoot.** An L=1 um mirror or wider sense devices gave 25 to 77 % overshoot for a 20 mV reference step. An L=0.5 um mirror, a 2:3 ratio and narrow sense devices brought it to 13 % or less with 0.3 pF a side.
+- **Model bins.** pfet_01v8 with 3 um fingers at L=1 um stops ngspice (negative Vsat), and pfet_01v8_lvt with 2 um fingers gives a per-finger current that depends on nf. Ratioed lvt devices use 4 um fingers.
+- **Cell offset.** The first cut read 4.9 mV sigma (40 seeds at tt) against the 2.5 mV budget. A pair-mismatch run put the cause in the small CMFB-driven loads (pfet_01v8_lvt W=12 L=0.5, 3.6 mV sigma of dVgs, about 3.3 mV at the input) and showed that the sense devices (3.9 mV) set the random common-mode error.
+- **Common mode of the core nodes.** In the whole IP at tt every core node sat 29 mV below vcm (`startup` at tt, first cut), because the fixed part of the loads, mirrored from a diode at VSD = VSG, did not track the tails at the cascoded loads' small VSD.
+
+## Loop amplifier
+
+- **Fold nodes.** In the first cut a weak cascode-bias diode left the fold nodes 0.7 V below vdd, so the output could not rise past about 1.0 V. A wider diode fixed that, but raising the fold nodes too far pushed the fold sources into triode and halved the gain. The fold nodes now sit about 0.35 V below vdd.
+- **Offset with a standing input.** With the pairs taking (v0p, v0n) and (v1, v2), each carries the standing 200 mV at lock, so the tail ratio, the degeneration resistors and every current source enter the offset: 3.3 mV sigma (30 seeds at tt) against 1 mV.
+- **Top of the output range.** The fold source and PMOS cascode need about 0.35 V, so the first cut held balance only to about VDD - 0.5 V.
