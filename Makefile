@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rapgmc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test measure-test
+.PHONY: all netlist typical test measure-test review
 all: netlist typical
 
 netlist: $(NETLISTS)
@@ -18,6 +18,30 @@ build/xschem/%.spice: xschem/%.sch
 # MAIN BENCHES AT TYPICAL
 typical: netlist
 	$(SIM) multitone_low multitone_high thd startup --corner tt --out build/signoff/typical
+
+# RECORDED RUNS
+# block benches at the four corners and the crossings ff 85 C 1.62 V and ss -40 C 1.98 V, then the
+# single-cell offset and the input common mode 5 mV off vcm at ff_cold
+REVIEW_BENCHES := scr_cal tuning_range dda_updown bias_op loop_ac gm_thd
+CORNERS := tt ss_cold ss_hot ff_cold
+CROSSINGS := "--corner ff_cold --at temp=85 --at vdd=1.62" "--corner ss_cold --at vdd=1.98"
+RECORD := grep -v '^Not a sign-off'
+
+review: netlist
+	@mkdir -p doc/runs
+	for bench in $(REVIEW_BENCHES); do \
+	  { echo "# written by make review from the schematic netlists"; \
+	    for corner in $(CORNERS); do $(SIM) $$bench --corner $$corner --out build/signoff/review; done; \
+	    for crossing in $(CROSSINGS); do $(SIM) $$bench $$crossing --out build/signoff/review; done; \
+	  } | $(RECORD) > doc/runs/$$bench.txt; \
+	done
+	{ echo "# written by make review from the schematic netlists"; \
+	  $(SIM) gm_offset dda_updown --corner tt --out build/signoff/review; \
+	  } | $(RECORD) > doc/runs/offset.txt
+	{ echo "# written by make review from the schematic netlists"; \
+	  $(SIM) thd multitone_low --corner ff_cold --at incm=0.005 --out build/signoff/review; \
+	  $(SIM) thd multitone_low --corner ff_cold --at incm=-0.005 --out build/signoff/review; \
+	  } | $(RECORD) > doc/runs/input_common_mode.txt
 
 # CI
 measure-test:

@@ -9,7 +9,12 @@ venable enable 0 pwl(0 0 0.1u 0 0.1002u {vdd})
 bref vdd iref i = 20u
 rref vdd iref 10meg
 
+* the shared node and the replica each have their own bias block, because the replica's step pulls
+* vcmr, and through it vcm, which would otherwise move the shared node's reference as well
 xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
+xbiasr vdd 0 irefr enable range vbnr vbpr vcmq vcmrr v1r v2r enbr cswr rapgmc_bias
+brefr vdd irefr i = 20u
+rrefr vdd irefr 10meg
 
 * REFERENCE STEP
 * the two cells on the shared node see references 2 mV apart
@@ -42,11 +47,11 @@ xcyn yn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * REPLICA
 * the tuning loop runs, so that the replica sits at its lock point on its switched-capacitor load
-brcm crs 0 v = v(vcm) + v(step)
+brcm crs 0 v = v(vcmq) + v(step)
 rrcm crs cr 1k
-xgmr vdd 0 vbn vbp cr vtune v1 v2 v0p v0n rapgmc_gmr
-xscr vdd 0 phi1 phi2 vcmr v0p v0n rapgmc_scr
-xdda vdd 0 vbn enb v0p v0n v1 v2 vtune rapgmc_dda
+xgmr vdd 0 vbnr vbpr cr vtune v1r v2r v0p v0n rapgmc_gmr
+xscr vdd 0 phi1 phi2 vcmrr v0p v0n rapgmc_scr
+xdda vdd 0 vbnr enbr v0p v0n v1r v2r vtune rapgmc_dda
 
 .control
 set num_threads=1

@@ -15,16 +15,16 @@ xmref vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1
 venb enb 0 0
 
 * REFERENCE PAIR
-* A 20 uA string on a diode gives vcm near 1.0 V and v1 - v2 = 200 mV.
+* A 20 uA string on a diode gives vcm near 1.0 V and v1 - v2 = 120 mV, as in rapgmc_bias.
 iref vddb v1 20u
-rref1 v1 vcm 5k
-rref2 vcm v2 5k
-rref3 v2 vdio 10k
+rref1 v1 vcm 3k
+rref2 vcm v2 3k
+rref3 v2 vdio 12k
 xmdio vdio vdio vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1
 
 * REPLICA OUTPUTS
 * The error is (v1 - v2) - diff, and vstep adds a step after the hold is released.
-vdiff diff0 0 0.2
+vdiff diff0 0 0.12
 vstep diff diff0 0
 bsrcp srcp 0 v = v(vcm) + v(diff)/2
 bsrcn srcn 0 v = v(vcm) - v(diff)/2
@@ -54,13 +54,13 @@ set vtop = "$&vtop"
 
 * BALANCE AT MID RANGE
 * A missing crossing reports 999 mV.
-dc vdiff 0.1 0.3 0.0001
+dc vdiff 0.02 0.22 0.0001
 let iout = vhold#branch * 1e6
 let idd = -vsup#branch * 1e6
 let ref = v(v1) - v(v2)
 let vzero = 1
 meas dc vzero when iout=0
-meas dc ref_v find ref at=0.2
+meas dc ref_v find ref at=0.12
 meas dc idd_ua find idd at=$&vzero
 let offset_mv = (vzero - ref_v) * 1000
 if vzero = 1
@@ -72,7 +72,7 @@ set idd_ua = "$&idd_ua"
 
 * BALANCE AT THE ENDS OF THE RANGE
 alter vhold dc = 0.3
-dc vdiff 0.1 0.3 0.0001
+dc vdiff 0.02 0.22 0.0001
 let iout = vhold#branch * 1e6
 let vz_low = 1
 meas dc vz_low when iout=0
@@ -82,7 +82,7 @@ if vz_low = 1
 end
 set balance_low_mv = "$&balance_low_mv"
 alter vhold dc = $vtop
-dc vdiff 0.1 0.3 0.0001
+dc vdiff 0.02 0.22 0.0001
 let iout = vhold#branch * 1e6
 let vz_high = 1
 meas dc vz_high when iout=0
@@ -109,9 +109,9 @@ let gm_dda_us = ($i_plus - i_minus) / 0.01
 set gm_dda_us = "$&gm_dda_us"
 
 * SLEWING
-* The hold is released at balance, and the 200 mV error is stepped in 0.2 us later.
+* The hold is released at balance, and a 120 mV error either way is stepped in 0.2 us later.
 let step_up = -$vzero
-let step_down = 0.4 - $vzero
+let step_down = 0.24 - $vzero
 set step_up = "$&step_up"
 set step_down = "$&step_down"
 alter vdiff dc = $vzero

@@ -1,25 +1,20 @@
 * rapgmc_gmr tuning range and replica lock point
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/rapgmc_gmr.spice
+.include ../build/xschem/rapgmc_bias.spice
 .param vdd=1.8
 .option num_threads=1
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd vbn 20u
-XMN vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2
-XMNP vbp vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2
-XMP vbp_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=40 nf=2
-XMPC vbp vbp_cascode vbp_drain vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=3
-XMPB vbp_cascode vbp_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=1 nf=1
-XMNB vbp_cascode vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=3 nf=1
-Icm vdd vcm 20u
-XMCM vcm vcm vcms vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2
-XRCM vcms vss vss sky130_fd_pr__res_high_po W=0.35 L=14.1
+Ven enable 0 {vdd}
+Vrange range 0 0
+Iref vdd iref 20u
+Xbias vdd vss iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 
-* INPUTS AT VCM +- 100 MV, OUTPUTS HELD AT VCM
-Vdiff vd 0 0.2
+* INPUTS AT VCM +- (V1 - V2)/2 OF THE BIAS BLOCK, OUTPUTS HELD AT VCM
+Vdiff vd 0 0.12
 Einp inp vcm vd 0 0.5
 Einn inn vcm vd 0 -0.5
 Vodiff vod 0 0
@@ -35,9 +30,13 @@ Btune vtune 0 V = v(x) * (v(vdd) - 0.2)
 X1 vdd vss vbn vbp vcm vtune inp inn outp outn rapgmc_gmr
 
 .control
-save vtune vdd i(voutp) i(voutn)
+save vtune vdd i(voutp) i(voutn) v1 v2
+op
+let reference = v(v1) - v(v2)
+set reference = "$&reference"
+alter vdiff dc = $reference
 dc Vx 0 1 0.0025
-let gm = (i(voutp) - i(voutn)) / 0.2
+let gm = (i(voutp) - i(voutn)) / $reference
 let vt = v(vtune)
 let lngm = ln(gm)
 let slope = deriv(lngm) / deriv(vt)
@@ -48,20 +47,27 @@ meas dc s_per_v find slope when vt=vtune_lock
 let lock_above_turnon = vtune_lock - vtune_on
 let gm_ceiling_ratio = gm_top / 400u
 let x_lock = vtune_lock / (v(vdd)[0] - 0.2)
-set vtune_lock = $&vtune_lock
-set lock_above_turnon = $&lock_above_turnon
-set gm_ceiling_ratio = $&gm_ceiling_ratio
-set s_per_v = $&s_per_v
+set x_lock = "$&x_lock"
+set vtune_lock = "$&vtune_lock"
+set lock_above_turnon = "$&lock_above_turnon"
+set gm_ceiling_ratio = "$&gm_ceiling_ratio"
+set s_per_v = "$&s_per_v"
 
 * small-signal Gm and chord Gm at the lock point
-alter vx dc = $&x_lock
-dc Vdiff -0.005 0.2 0.005
-let idiff = i(voutp) - i(voutn)
-let gm_zero = (idiff[2] - idiff[0]) / 0.01
-let gm_chord = idiff[41] / 0.2
-let chord_error_pct = 100 * (gm_zero / gm_chord - 1)
-set chord_error_pct = $&chord_error_pct
-set gm_zero = $&gm_zero
+alter vx dc = $x_lock
+op
+let gm_chord = (i(voutp) - i(voutn)) / $reference
+set gm_chord = "$&gm_chord"
+alter vdiff dc = 0.005
+op
+let i_plus = i(voutp) - i(voutn)
+set i_plus = "$&i_plus"
+alter vdiff dc = -0.005
+op
+let gm_zero = ($i_plus - (i(voutp) - i(voutn))) / 0.01
+let chord_error_pct = 100 * (gm_zero / $gm_chord - 1)
+set gm_zero = "$&gm_zero"
+set chord_error_pct = "$&chord_error_pct"
 
 * output resistance at the lock point, inputs at zero difference
 alter vdiff dc = 0
@@ -69,12 +75,12 @@ dc Vodiff -0.01 0.01 0.01
 let iout = i(voutp) - i(voutn)
 let rout = -0.02 / (iout[2] - iout[0])
 let gm_rout = $gm_zero * rout
-
-echo "vtune_lock = $vtune_lock"
-echo "lock_above_turnon = $lock_above_turnon"
-echo "gm_ceiling_ratio = $gm_ceiling_ratio"
-echo "s_per_v = $s_per_v"
-echo "chord_error_pct = $chord_error_pct"
-echo "gm_rout = $&gm_rout"
+let v1_minus_v2_mv = $reference * 1000
+let vtune_lock = $vtune_lock
+let lock_above_turnon = $lock_above_turnon
+let gm_ceiling_ratio = $gm_ceiling_ratio
+let s_per_v = $s_per_v
+let chord_error_pct = $chord_error_pct
+print vtune_lock lock_above_turnon gm_ceiling_ratio s_per_v chord_error_pct gm_rout v1_minus_v2_mv
 .endc
 .end

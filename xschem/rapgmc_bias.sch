@@ -17,170 +17,308 @@ C {opin.sym} -400 -240 0 0 {name=p10 lab=v1}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=v2}
 C {opin.sym} -400 -160 0 0 {name=p12 lab=enb}
 C {opin.sym} -400 -120 0 0 {name=p13 lab=csw}
-T {REFERENCE AND MIRROR LINES} -200 -700 0 0 0.2 0.2 {}
+T {REFERENCE LINES} -200 -800 0 0 0.2 0.2 {}
+T {The iref line stays biased while disabled, so every
+line below starts from a settled reference at enable.} -200 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 L=4 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -370 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {reference diode, 20 uA at 1 uA/um} 50 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l5 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 -170 0 0 {name=l6 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 -200 0 0 {name=l7 sig_type=std_logic lab=enable}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=4 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l5 sig_type=std_logic lab=pref_switch}
+C {lab_pin.sym} 20 -170 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 -200 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {vbn isolated from the diode while disabled} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l13 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 230 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 200 0 0 {name=l15 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 200 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M5 L=4 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l17 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 420 -170 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 -200 0 0 {name=l19 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 420 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {20 uA into the vbp diode} 450 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M6 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -370 0 0 {name=l22 sig_type=std_logic lab=vbp_drain}
-C {lab_pin.sym} 380 -400 0 0 {name=l23 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 420 -400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {vbp diode, 2 um/uA, 20 um fingers like the fixed loads} 450 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 230 0 0 {name=l26 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 380 200 0 0 {name=l27 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 420 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {capa.sym} 200 400 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 370 0 0 {name=l29 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 200 430 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {wire load estimate} 230 380 0 0 0.2 0.2 {}
-T {COMMON-MODE REFERENCE, V1 AND V2} 600 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=M8 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -630 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -570 0 0 {name=l32 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 780 -600 0 0 {name=l33 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 -600 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 820 -400 0 0 {name=R1 W=1 L=14.2 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 0 {name=l35 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 820 -370 0 0 {name=l36 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 800 -400 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {100 mV at 20 uA} 850 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 -200 0 0 {name=R2 W=1 L=14.2 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l38 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 820 -170 0 0 {name=l39 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 800 -200 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M9 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l41 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 820 30 0 0 {name=l42 sig_type=std_logic lab=vcm_source}
-C {lab_pin.sym} 780 0 0 0 {name=l43 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 820 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {input device replica at 1 uA/um, gate at the string midpoint} 850 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 200 0 0 {name=R3 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l45 sig_type=std_logic lab=vcm_source}
-C {lab_pin.sym} 820 230 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 200 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {tail headroom, 300 mV} 850 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -430 0 0 {name=l48 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1100 -370 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {5.4 pF decoupling} 1130 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -230 0 0 {name=l50 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1100 -170 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l52 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1100 30 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {code_shown.sym} 800 400 0 0 {name=s1 only_toplevel=false value=".param replica_w=20"}
-T {W of the transconductor input device at 20 uA} 800 350 0 0 0.2 0.2 {}
-T {RETURN FOR THE SWITCHED-CAPACITOR RESISTORS} 1400 -700 0 0 0.2 0.2 {}
-T {Copy of the vcm branch with its own decoupling, to keep the sampling charge off vcm} 1400 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M10 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -630 0 0 {name=l54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 -570 0 0 {name=l55 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 1580 -600 0 0 {name=l56 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1620 -600 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1620 -400 0 0 {name=R4 W=1 L=14.2 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 1620 -430 0 0 {name=l58 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 1620 -370 0 0 {name=l59 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1600 -400 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -200 0 0 {name=R5 W=1 L=14.2 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 1620 -230 0 0 {name=l61 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1620 -170 0 0 {name=l62 sig_type=std_logic lab=v2_copy}
-C {lab_pin.sym} 1600 -200 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M11 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l64 sig_type=std_logic lab=v2_copy}
-C {lab_pin.sym} 1620 30 0 0 {name=l65 sig_type=std_logic lab=vcmr_source}
-C {lab_pin.sym} 1580 0 0 0 {name=l66 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1620 0 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 200 0 0 {name=R6 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l68 sig_type=std_logic lab=vcmr_source}
-C {lab_pin.sym} 1620 230 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1600 200 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -400 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -430 0 0 {name=l71 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1900 -370 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {10.8 pF, absorbs the sampling charge} 1930 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -200 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -230 0 0 {name=l73 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1900 -170 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=l75 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 1900 30 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -400 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -430 0 0 {name=l77 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 2100 -370 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -230 0 0 {name=l79 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 2100 -170 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l81 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 2100 30 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {LOGIC} 2500 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -400 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -430 0 0 {name=l83 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2720 -370 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 -400 0 0 {name=l85 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2720 -400 0 0 {name=l86 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -230 0 0 {name=l87 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2720 -170 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 -200 0 0 {name=l89 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2720 -200 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -400 0 0 {name=M14 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3120 -430 0 0 {name=l91 sig_type=std_logic lab=csw}
-C {lab_pin.sym} 3120 -370 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3080 -400 0 0 {name=l93 sig_type=std_logic lab=range}
-C {lab_pin.sym} 3120 -400 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {drives 0.5 pF of switch gates} 3150 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -200 0 0 {name=M15 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3120 -230 0 0 {name=l95 sig_type=std_logic lab=csw}
-C {lab_pin.sym} 3120 -170 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3080 -200 0 0 {name=l97 sig_type=std_logic lab=range}
-C {lab_pin.sym} 3120 -200 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {VBP DIODE CASCODE} 350 480 0 0 0.2 0.2 {}
-T {The vbp diode sits under a cascode biased like the cell's load cascode, so that
-it runs at the small source-drain voltage of the fixed loads.} 350 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=M16 L=0.5 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l99 sig_type=std_logic lab=vbp_drain}
-C {lab_pin.sym} 380 700 0 0 {name=l100 sig_type=std_logic lab=vbp_cascode}
-C {lab_pin.sym} 420 730 0 0 {name=l101 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 420 700 0 0 {name=l102 sig_type=std_logic lab=vdd}
-T {about the density of the load cascodes} 350 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=M17 L=3 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 670 0 0 {name=l103 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 700 0 0 {name=l104 sig_type=std_logic lab=vbp_cascode}
-C {lab_pin.sym} 620 730 0 0 {name=l105 sig_type=std_logic lab=vbp_cascode}
-C {lab_pin.sym} 620 700 0 0 {name=l106 sig_type=std_logic lab=vdd}
-T {copy of the cell's cascode bias, 3 uA} 560 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M18 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 870 0 0 {name=l107 sig_type=std_logic lab=vbp_cascode}
-C {lab_pin.sym} 580 900 0 0 {name=l108 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 620 930 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 900 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {40 uA into pref} 50 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=pref_switch}
+C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M4 L=4 W=80 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -370 0 0 {name=l14 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 180 -400 0 0 {name=l15 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 220 -400 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {pref diode, 2 um/uA, 20 um fingers} 250 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -170 0 0 {name=l18 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 180 -200 0 0 {name=l19 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 220 -200 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M6 L=4 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 0 {name=l21 sig_type=std_logic lab=pfast_switch}
+C {lab_pin.sym} 420 -170 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 -200 0 0 {name=l23 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 420 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l25 sig_type=std_logic lab=pfast}
+C {lab_pin.sym} 420 30 0 0 {name=l26 sig_type=std_logic lab=pfast_switch}
+C {lab_pin.sym} 380 0 0 0 {name=l27 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 420 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M8 L=1 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -370 0 0 {name=l30 sig_type=std_logic lab=pfast}
+C {lab_pin.sym} 580 -400 0 0 {name=l31 sig_type=std_logic lab=pfast}
+C {lab_pin.sym} 620 -400 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {short L keeps the pfast line near 1 pF} 650 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -170 0 0 {name=l34 sig_type=std_logic lab=pfast}
+C {lab_pin.sym} 580 -200 0 0 {name=l35 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 620 -200 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {VBN LINE} -200 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M10 L=1 W=50 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 430 0 0 {name=l38 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 400 0 0 {name=l39 sig_type=std_logic lab=pfast}
+C {lab_pin.sym} 20 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {100 uA, charges 60 pF of tails in 0.4 us} 50 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M11 L=4 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 630 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l43 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 600 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {vbn diode, 1 uA/um, 10 um fingers like the tails} 50 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l45 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 630 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 600 0 0 {name=l47 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 220 600 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {capa.sym} 400 600 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 570 0 0 {name=l49 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 400 630 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {wire load estimate} 430 580 0 0 0.2 0.2 {}
+T {VBP LINE} 800 -800 0 0 0.2 0.2 {}
+T {The sink hangs on the iref line, so vbp starts to fall at the enable edge
+instead of waiting for vbn. It draws a few uA more than the diode needs
+and the replica below returns the difference.} 800 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M13 L=4 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 0 {name=l51 sig_type=std_logic lab=vbp_sink}
+C {lab_pin.sym} 1020 -170 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 -200 0 0 {name=l53 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1020 -200 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {vbp sink} 1050 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M14 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l55 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1020 30 0 0 {name=l56 sig_type=std_logic lab=vbp_sink}
+C {lab_pin.sym} 980 0 0 0 {name=l57 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1020 0 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M15 L=4 W=240 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -630 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -570 0 0 {name=l60 sig_type=std_logic lab=vbp_drain}
+C {lab_pin.sym} 1180 -600 0 0 {name=l61 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 -600 0 0 {name=l62 sig_type=std_logic lab=vdd}
+T {vbp diode, 120 uA, 2 um/uA, 20 um fingers} 1250 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M16 L=0.5 W=80 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 0 {name=l63 sig_type=std_logic lab=vbp_drain}
+C {lab_pin.sym} 1220 -370 0 0 {name=l64 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1180 -400 0 0 {name=l65 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 1220 -400 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {load cascode density, 1.5 uA/um} 1250 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -170 0 0 {name=l68 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1180 -200 0 0 {name=l69 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1220 -200 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=M18 L=3 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -630 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -570 0 0 {name=l72 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 1380 -600 0 0 {name=l73 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 1420 -600 0 0 {name=l74 sig_type=std_logic lab=vdd}
+T {copy of the cell's cascode bias, 3 uA} 1450 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=M19 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -430 0 0 {name=l75 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 1420 -370 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 -400 0 0 {name=l77 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1420 -400 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {capa.sym} 1400 0 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 -30 0 0 {name=l79 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1400 30 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {wire load estimate} 1430 -20 0 0 0.2 0.2 {}
+T {VBP TRIM} 1800 -800 0 0 0.2 0.2 {}
+T {A half cell at 42 uA, with its input at vcm and its tail on vbn, sets the
+fixed loads to exactly 0.70 of the tails. Its output drives a follower that
+returns the excess sink current into vbp. The vbp diode keeps the line
+impedance, so the follower only trims the last few percent.} 1800 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=M20 L=4 W=84 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -630 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 -570 0 0 {name=l82 sig_type=std_logic lab=replica_drain}
+C {lab_pin.sym} 1980 -600 0 0 {name=l83 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2020 -600 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {fixed load copy} 2050 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=M21 L=0.5 W=28 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -430 0 0 {name=l85 sig_type=std_logic lab=replica_drain}
+C {lab_pin.sym} 2020 -370 0 0 {name=l86 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 1980 -400 0 0 {name=l87 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 2020 -400 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {cascode at 1.5 uA/um} 2050 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M22 L=0.5 W=42 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 0 {name=l89 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 2020 -170 0 0 {name=l90 sig_type=std_logic lab=replica_tail}
+C {lab_pin.sym} 1980 -200 0 0 {name=l91 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2020 -200 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {input device copy, 1 uA/um} 2050 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M23 L=4 W=42 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l93 sig_type=std_logic lab=replica_tail}
+C {lab_pin.sym} 2020 30 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 0 0 0 {name=l95 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2020 0 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {tail copy at the tails' own VDS} 2050 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -400 0 0 {name=M24 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -370 0 0 {name=l98 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2380 -400 0 0 {name=l99 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 2420 -400 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {trim follower, 2 to 8 uA in weak inversion,
+holds replica_out near vcm} 2450 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=C10 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -230 0 0 {name=l101 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 2400 -170 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {trim loop compensation, 0.5 pF} 2430 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l103 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 2420 30 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 0 0 0 {name=l105 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2420 0 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {Precharge. The replica's own excess current would take about 1 us to lift
+replica_out, so 20 uA from pref carries it to about vcm - 0.4 V, where M27 cuts off.} 1800 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M26 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 430 0 0 {name=l108 sig_type=std_logic lab=replica_precharge}
+C {lab_pin.sym} 1980 400 0 0 {name=l109 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 2020 400 0 0 {name=l110 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=M27 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 0 {name=l111 sig_type=std_logic lab=replica_precharge}
+C {lab_pin.sym} 2020 630 0 0 {name=l112 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 1980 600 0 0 {name=l113 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2020 600 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {COMMON-MODE REFERENCE, V1 AND V2} 2800 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=M28 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -630 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 -570 0 0 {name=l116 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 2980 -600 0 0 {name=l117 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 3020 -600 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {20 uA from pref, not from vbp, because the vbp trim needs vcm first} 3050 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3020 -400 0 0 {name=R1 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 3020 -430 0 0 {name=l119 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 3020 -370 0 0 {name=l120 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3000 -400 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {60 mV at 20 uA, so that the chord error stays small} 3050 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3020 -200 0 0 {name=R2 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 3020 -230 0 0 {name=l122 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3020 -170 0 0 {name=l123 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 3000 -200 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M29 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l125 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 3020 30 0 0 {name=l126 sig_type=std_logic lab=vcm_source}
+C {lab_pin.sym} 2980 0 0 0 {name=l127 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3020 0 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {input device replica at 1 uA/um, gate at the string midpoint} 3050 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3020 200 0 0 {name=R3 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 0 {name=l129 sig_type=std_logic lab=vcm_source}
+C {lab_pin.sym} 3020 230 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3000 200 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {tail headroom, 300 mV} 3050 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -430 0 0 {name=l132 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3300 -370 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {5.4 pF decoupling} 3330 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -230 0 0 {name=l134 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3300 -170 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 0 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -30 0 0 {name=l136 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3300 30 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {code_shown.sym} 3000 400 0 0 {name=s1 only_toplevel=false value=".param replica_w=20"}
+T {W of the transconductor input device at 20 uA} 3000 350 0 0 0.2 0.2 {}
+T {RETURN FOR THE SWITCHED-CAPACITOR RESISTORS} 3600 -800 0 0 0.2 0.2 {}
+T {Two copies of the vcm string in parallel, with their own decoupling, to keep
+the sampling charge off vcm. The doubled current settles 10.8 pF within 1 us.} 3600 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=M30 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -630 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3820 -570 0 0 {name=l139 sig_type=std_logic lab=v1_copy}
+C {lab_pin.sym} 3780 -600 0 0 {name=l140 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 3820 -600 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 3820 -400 0 0 {name=R4 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 3820 -430 0 0 {name=l142 sig_type=std_logic lab=v1_copy}
+C {lab_pin.sym} 3820 -370 0 0 {name=l143 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 3800 -400 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3820 -200 0 0 {name=R5 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 3820 -230 0 0 {name=l145 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 3820 -170 0 0 {name=l146 sig_type=std_logic lab=v2_copy}
+C {lab_pin.sym} 3800 -200 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=M31 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -30 0 0 {name=l148 sig_type=std_logic lab=v2_copy}
+C {lab_pin.sym} 3820 30 0 0 {name=l149 sig_type=std_logic lab=vcmr_source}
+C {lab_pin.sym} 3780 0 0 0 {name=l150 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 3820 0 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3820 200 0 0 {name=R6 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 3820 170 0 0 {name=l152 sig_type=std_logic lab=vcmr_source}
+C {lab_pin.sym} 3820 230 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 200 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -600 0 0 {name=M32 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -630 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 -570 0 0 {name=l156 sig_type=std_logic lab=v1_copy}
+C {lab_pin.sym} 3980 -600 0 0 {name=l157 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 4020 -600 0 0 {name=l158 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 4020 -400 0 0 {name=R7 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 4020 -430 0 0 {name=l159 sig_type=std_logic lab=v1_copy}
+C {lab_pin.sym} 4020 -370 0 0 {name=l160 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4000 -400 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4020 -200 0 0 {name=R8 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 4020 -230 0 0 {name=l162 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4020 -170 0 0 {name=l163 sig_type=std_logic lab=v2_copy}
+C {lab_pin.sym} 4000 -200 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=M33 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 0 {name=l165 sig_type=std_logic lab=v2_copy}
+C {lab_pin.sym} 4020 30 0 0 {name=l166 sig_type=std_logic lab=vcmr_source}
+C {lab_pin.sym} 3980 0 0 0 {name=l167 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4020 0 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4020 200 0 0 {name=R9 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 4020 170 0 0 {name=l169 sig_type=std_logic lab=vcmr_source}
+C {lab_pin.sym} 4020 230 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4000 200 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 -400 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4300 -430 0 0 {name=l172 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4300 -370 0 0 {name=l173 sig_type=std_logic lab=vss}
+T {10.8 pF, absorbs the sampling charge} 4330 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 -200 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4300 -230 0 0 {name=l174 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4300 -170 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 0 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4300 -30 0 0 {name=l176 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4300 30 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 -400 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4500 -430 0 0 {name=l178 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4500 -370 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 -200 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4500 -230 0 0 {name=l180 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4500 -170 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 0 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4500 -30 0 0 {name=l182 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4500 30 0 0 {name=l183 sig_type=std_logic lab=vss}
+T {LOGIC} 4900 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -400 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 -430 0 0 {name=l184 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5120 -370 0 0 {name=l185 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5080 -400 0 0 {name=l186 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 5120 -400 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 -200 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 -230 0 0 {name=l188 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5120 -170 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5080 -200 0 0 {name=l190 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 5120 -200 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 -400 0 0 {name=M36 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5520 -430 0 0 {name=l192 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5520 -370 0 0 {name=l193 sig_type=std_logic lab=csw}
+C {lab_pin.sym} 5480 -400 0 0 {name=l194 sig_type=std_logic lab=range}
+C {lab_pin.sym} 5520 -400 0 0 {name=l195 sig_type=std_logic lab=vdd}
+T {drives 0.5 pF of switch gates} 5550 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 -200 0 0 {name=M37 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5520 -230 0 0 {name=l196 sig_type=std_logic lab=csw}
+C {lab_pin.sym} 5520 -170 0 0 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5480 -200 0 0 {name=l198 sig_type=std_logic lab=range}
+C {lab_pin.sym} 5520 -200 0 0 {name=l199 sig_type=std_logic lab=vss}

@@ -17,9 +17,16 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Model bins.** pfet_01v8 with 3 um fingers at L=1 um stops ngspice (negative Vsat), and pfet_01v8_lvt with 2 um fingers gives a per-finger current that depends on nf. Ratioed lvt devices use 4 um fingers.
 - **Cell offset.** The first cut read 4.9 mV sigma (40 seeds at tt) against the 2.5 mV budget. A pair-mismatch run put the cause in the small CMFB-driven loads (pfet_01v8_lvt W=12 L=0.5, 3.6 mV sigma of dVgs, about 3.3 mV at the input) and showed that the sense devices (3.9 mV) set the random common-mode error.
 - **Common mode of the core nodes.** In the whole IP at tt every core node sat 29 mV below vcm (`startup` at tt, first cut), because the fixed part of the loads, mirrored from a diode at VSD = VSG, did not track the tails at the cascoded loads' small VSD.
+- **Large CMFB loads and stability.** Making the CMFB-driven loads large for matching (W=48 L=2) put a pole near the common-mode crossover, 70 % overshoot. Each load is now split into a fast third that sets the crossover and a slow two thirds behind a 1.4 MOhm res_high_po, so that at DC the whole area counts for matching (lag compensation). Cell offset is 1.79 mV sigma (`gm_offset`, 40 seeds at tt).
+- **Finger width in the vbp mirror.** pfet_01v8 current density depends on finger width. The bias diode at 5 um fingers gave the 21 um-finger loads 38.5 uA instead of 42 uA, which alone moved the common mode by about -15 mV. The diode and the vcm-branch PMOS now use 20 um fingers, and the diode has the loads' cascode.
+- **No NMOS cascode under the vbp diode.** At ss_cold vbp sits at 0.25 V, below the 0.3 V at which the tails sit, so the vbp branch's NMOS cannot be cascoded to the tails' VDS. Its VDS follows vbp from 0.25 V to 0.63 V over corners, which leaves a systematic common-mode error of -5.9 mV to +6.5 mV in a cell (schematic, two cells on a node, six corners and crossings).
+- **Chord error.** The triode pair makes Gm(0) 2.2 % to 3.9 % higher than the chord Gm at v1 - v2 (`tuning_range`, six corners and crossings); ideal resistors in its place give 0.4 %. Narrower triode devices lose the ss_hot ceiling (W=5 L=2: ratio 1.07), shorter ones raise the ss_cold error (W=6 L=1.5: 5.0 %), and a body on vss is excluded by the tuning range.
 
 ## Loop amplifier
 
 - **Fold nodes.** In the first cut a weak cascode-bias diode left the fold nodes 0.7 V below vdd, so the output could not rise past about 1.0 V. A wider diode fixed that, but raising the fold nodes too far pushed the fold sources into triode and halved the gain. The fold nodes now sit about 0.35 V below vdd.
 - **Offset with a standing input.** With the pairs taking (v0p, v0n) and (v1, v2), each carries the standing 200 mV at lock, so the tail ratio, the degeneration resistors and every current source enter the offset: 3.3 mV sigma (30 seeds at tt) against 1 mV.
 - **Top of the output range.** The fold source and PMOS cascode need about 0.35 V, so the first cut held balance only to about VDD - 0.5 V.
+- **Second cut.** The pairs now take v1 against v0p and v2 against v0n. Each sits at zero input at lock, so the tail ratio only scales Gm and the pairs need no degeneration. A folded-cascode first stage with large fold sources (980 um2) and a PMOS common-source second stage hold balance within 0.11 mV from 0.3 V to VDD - 0.3 V at every corner, with a 10 pF hold capacitor from vtune to the output-side fold node. Offset is 0.59 mV sigma (`dda_updown`, 30 seeds at tt).
+- **Threshold of long PMOS devices.** pfet_01v8 near 1.06 V of threshold at long L left no headroom for a standard-threshold cascode and output stage at ss_cold. Those devices are lvt; the fold sources stay standard-threshold, whose mismatch is about half that of lvt.
+- **Start-up of the bias lines.** The fold-source gate line carries about 16 pF of gate and charged from a few uA, so the tails collapsed the fold node and vtune jumped to the rail when it recovered. A header switch now holds the PMOS bias lines at vss while disabled, so they charge quickly at enable, and the output mirror's gate is pulled to vss while disabled, which removed a kick of vtune to 0.7 V.
