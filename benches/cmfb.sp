@@ -26,12 +26,12 @@ rcmb cmbs cmb 1k
 
 * SHARED NODE
 * bq1's C2 node in the 20 MHz range: feed cell, resistor cell, and the inputs of three more cells
-xa vdd 0 vbn vbp cma vtune vcm vcm xp xn rapgmc_gm
-xb vdd 0 vbn vbp cmb vtune xn xp xp xn rapgmc_gm
-xc2fp xp 0 sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-xc2fn xn 0 sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-xc2sp xp b2p sky130_fd_pr__cap_mim_m3_1 W=16.9 L=16.9
-xc2sn xn b2n sky130_fd_pr__cap_mim_m3_1 W=16.9 L=16.9
+xa vdd 0 vbn vbp cma vtunec vcm vcm xp xn rapgmc_gm
+xb vdd 0 vbn vbp cmb vtunec xn xp xp xn rapgmc_gm
+xc2fp xp 0 sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+xc2fn xn 0 sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+xc2sp xp b2p sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
+xc2sn xn b2n sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
 xs2p b2p csw 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
 xs2n b2n csw 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
 cwp xp 0 20f
@@ -39,11 +39,16 @@ cwn xn 0 20f
 
 * NEXT STAGES
 * cells fed from the shared node, closed on their own node so that it has a DC path
-xc vdd 0 vbn vbp vcm vtune xn xp yp yn rapgmc_gm
-xd vdd 0 vbn vbp vcm vtune xp xn yp yn rapgmc_gm
-xe vdd 0 vbn vbp vcm vtune yn yp yp yn rapgmc_gm
+xc vdd 0 vbn vbp vcm vtunec xn xp yp yn rapgmc_gm
+xd vdd 0 vbn vbp vcm vtunec xp xn yp yn rapgmc_gm
+xe vdd 0 vbn vbp vcm vtunec yn yp yp yn rapgmc_gm
 xcyp yp 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 xcyn yn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* CORE TUNING LINE
+* as in the top level
+xrtune vtune vtunec 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xctune vtunec 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * REPLICA
 * the tuning loop runs, so that the replica sits at its lock point on its switched-capacitor load

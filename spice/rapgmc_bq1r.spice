@@ -10,11 +10,11 @@ xgm3 vdd vss vbn vbp vcm vtune n1p n1n outp outn rapgmc_gm
 xgm4 vdd vss vbn vbp vcm vtune outn outp outp outn rapgmc_gm
 
 * C1 BANK, 3.63 pF A SIDE IN THE 10 MHZ RANGE
-* fixed half 1.50 pF: 1.815 pF less 304 fF of cell and wire parasitics and the 13 fF of the open switch
-xc1fp n1p vss sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
-xc1fn n1n vss sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
-xc1sp n1p b1p sky130_fd_pr__cap_mim_m3_1 W=30.1 L=30.1
-xc1sn n1n b1n sky130_fd_pr__cap_mim_m3_1 W=30.1 L=30.1
+* fixed half 1.28 pF: about 1.8 pF less 300 fF of cell and wire parasitics, trimmed from the cutoff at typical
+xc1fp n1p vss sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2
+xc1fn n1n vss sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2
+xc1sp n1p b1p sky130_fd_pr__cap_mim_m3_1 W=29.7 L=29.7
+xc1sn n1n b1n sky130_fd_pr__cap_mim_m3_1 W=29.7 L=29.7
 * bottom-plate switch, Ron about 35 ohm puts the zero near 2.5 GHz
 xs1p b1p csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 xs1n b1n csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
@@ -22,11 +22,11 @@ cw1p n1p vss 20f
 cw1n n1n vss 20f
 
 * C2 BANK, 1.15 pF A SIDE
-* three gm inputs and two gm outputs (455 fF) sit on this node, so the fixed half is only 117 fF
-xc2fp outp vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-xc2fn outn vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-xc2sp outp b2p sky130_fd_pr__cap_mim_m3_1 W=16.9 L=16.9
-xc2sn outn b2n sky130_fd_pr__cap_mim_m3_1 W=16.9 L=16.9
+* three gm inputs and two gm outputs (455 fF) sit on this node, so the fixed half is only 48 fF
+xc2fp outp vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+xc2fn outn vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+xc2sp outp b2p sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
+xc2sn outn b2n sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
 xs2p b2p csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
 xs2n b2n csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
 cw2p outp vss 20f

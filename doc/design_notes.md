@@ -9,7 +9,10 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Switch resistance at ss_cold.** A 30/60 um lvt transmission gate still reached 304 ohm at the low end of vcm +-150 mV at ss_cold. The gates are 40/180 um, 105 ohm at ss_cold (Ron Cs 0.94 ns).
 - **Calibrated Cs.** The cycle-mean resistance was expected at (1 + d)/(fclk Cs) with d = 3.2 %. The switch parasitics on the sampling node add about 3 % to Cs, so fclk Cs Rs reads 0.998 at tt and Cs is set by the `scr_cal` run (8.00 pF, `scr_cal` at tt: 2495 ohm).
 
-## Transconductor
+- **Slow start-up of the bias lines.** In the whole IP at tt (schematic, enable at 0.5 us) vbn reached its value only at 2 us and vbp at 3 us, because 20 uA charged about 60 pF of tail gates and 65 pF of load gates, and vcm, whose branch sat on vbp, followed at 3.5 us; the loop could start only at 4 us. The bias now drives vbn from a 100 uA diode fed by a short-channel PMOS line, sinks vbp's current from the iref line at the enable edge, and feeds the vcm strings from their own PMOS line. The lines settle within 0.83 us of enable at every corner with real gate loads. The bias draws 0.42 mA at tt instead of the 0.3 mA first planned.
+- **vbp against the tails.** With the vbp branch's NMOS at VDS = vbp (0.25 V to 0.63 V) and the tails near 0.3 V, the fixed loads carried 0.680 to 0.709 of the tail current. A half-cell replica (load, cascode, input copy on vcm, tail copy on vbn at the tails' own VDS) now trims vbp through a follower that returns the sink's surplus current, and the ratio is 0.6992 to 0.7010 over the six corners and crossings.
+- **Start-up deadlock.** With vcm fed from vbp and vbp trimmed through vcm, the bias could not start; vcm is fed from its own PMOS line.
+- **Chord error and v1 - v2.** At v1 - v2 of 200 mV the chord error was 2.2 % to 3.9 % over corners. The error grows with the square of the drive, so v1 - v2 is now about 120 mV (103 mV to 131 mV over the resistor corners) and the chord error 1.03 % to 1.39 % (`tuning_range`, four corners). The loop amplifier's hold capacitor went from 10 pF to 6 pF to keep the loop gain, and its offset and the replica's now weigh 1.7 times more in the cutoff sigma.
 
 - **CMFB mirror threshold.** With a pfet_01v8 CMFB mirror, |Vt| near 1.2 V at ss_cold left the diode node at 0.31 V, pushed the sense pairs into triode and gave -15 mV of common-mode error. The mirror is pfet_01v8_lvt, which puts the node at 0.84 V.
 - **Channel-length modulation in the CMFB mirror.** The mirror diode sat at VSD = VSG while the loads sat at vdd - vcm, which gave 6 to 20 mV of common-mode error over corners. A cascode shared by the fixed and CMFB-driven parts of each load, with a cascoded diode, makes the two VSDs equal.
@@ -21,6 +24,10 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Finger width in the vbp mirror.** pfet_01v8 current density depends on finger width. The bias diode at 5 um fingers gave the 21 um-finger loads 38.5 uA instead of 42 uA, which alone moved the common mode by about -15 mV. The diode and the vcm-branch PMOS now use 20 um fingers, and the diode has the loads' cascode.
 - **No NMOS cascode under the vbp diode.** At ss_cold vbp sits at 0.25 V, below the 0.3 V at which the tails sit, so the vbp branch's NMOS cannot be cascoded to the tails' VDS. Its VDS follows vbp from 0.25 V to 0.63 V over corners, which leaves a systematic common-mode error of -5.9 mV to +6.5 mV in a cell (schematic, two cells on a node, six corners and crossings).
 - **Chord error.** The triode pair makes Gm(0) 2.2 % to 3.9 % higher than the chord Gm at v1 - v2 (`tuning_range`, six corners and crossings); ideal resistors in its place give 0.4 %. Narrower triode devices lose the ss_hot ceiling (W=5 L=2: ratio 1.07), shorter ones raise the ss_cold error (W=6 L=1.5: 5.0 %), and a body on vss is excluded by the tuning range.
+
+- **Common-mode step of the replica and the shared node.** In the first `cmfb` bench the replica and the two cells sharing bq1's C2 node hung on one bias block. The replica's step pulled vcmr by 17 mV through its switched resistors, vcmr's 16 kOhm moved vcm by 2 mV for 0.6 us, and the shared node followed, which read as 15.5 % overshoot at tt. The bench now gives each part its own bias block. The replica's own final value is set against vcmr's impedance, about 17 mV for the 20 mV step.
+- **vtune ripple on the core.** The replica's switched loads kick vtune by about +-1.3 mV at 50 MHz with the 6 pF hold capacitor, and the kick reached the core nodes' common mode as +-0.7 mV. A 20 kOhm and 2 pF filter now feeds the core's triode gates from vtune. It sits outside the loop, so it adds no pole to it.
+- **Capacitor values.** Estimated from the cells' measured capacitance (75.5 fF input and 104 fF output a side, differential drive, at tt), the banks gave 9.30 MHz and 17.8 MHz in an AC run of the core at the settled vtune (`mismatch` at tt, nominal). That reads as about 2.7 % less core Gm than the replica sets and about 4.6 % of each node's capacitance in parasitics not counted, and every bank was trimmed by those two factors.
 
 ## Loop amplifier
 
