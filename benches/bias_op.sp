@@ -60,9 +60,11 @@ meas tran vbp_off find v(vbp) at=13.9u
 let vbn_error = abs(v(vbn) - vbn_volt) - 0.01*abs(vbn_volt)
 let vbp_error = abs(v(vbp) - vbp_volt) - 0.01*abs(vbp_volt)
 let vcm_error = abs(v(vcm) - vcm_volt) - 0.01*abs(vcm_volt)
+let vcmr_error = abs(v(vcmr) - vcmr_volt) - 0.01*abs(vcmr_volt)
 meas tran vbn_settle when vbn_error=0 fall=last from=100n to=5u
 meas tran vbp_settle when vbp_error=0 fall=last from=100n to=5u
 meas tran vcm_settle when vcm_error=0 fall=last from=100n to=5u
+meas tran vcmr_settle when vcmr_error=0 fall=last from=100n to=5u
 
 let high = 0.9*v(vdd)[0]
 let low = 0.1*v(vdd)[0]
@@ -76,6 +78,7 @@ let idd_ua = -idd_amp*1e6
 let idd_off_ua = -idd_off_amp*1e6
 let csw_fall_ns = csw_fall*1e9
 let csw_rise_ns = csw_rise*1e9
+let vcmr_settle_us = (vcmr_settle - 100.1n)*1e6
 let settle_us = (vbn_settle - 100.1n)*1e6
 if vbp_settle > vbn_settle
   let settle_us = (vbp_settle - 100.1n)*1e6
@@ -96,5 +99,6 @@ echo "vbp_off = $&vbp_off"
 echo "csw_fall_ns = $&csw_fall_ns"
 echo "csw_rise_ns = $&csw_rise_ns"
 echo "settle_us = $&settle_us"
+echo "vcmr_settle_us = $&vcmr_settle_us"
 .endc
 .end

@@ -1,5 +1,3 @@
-* reference, input driver, load and the IP itself, shared by the whole-IP decks
-
 .include slicer.sp
 
 * REFERENCE

@@ -97,9 +97,14 @@ def thd_dbc(time, values, fundamental, start, stop, harmonics=9):
 
 
 def drift(time, values, stop, span=1e-6):
-    """How far the clock-period mean moves over the last span before stop."""
-    _, means = period_means(time, values, stop - span, stop)
-    return float(np.max(means) - np.min(means))
+    """How far the mean over the last span before stop lies from the mean over the span before it.
+
+    A span of 1 us holds whole periods of the clock and of every tone on the 1 MHz grid, so the
+    ripple and the signal that reach vtune drop out and only its settling is left.
+    """
+    _, earlier = period_means(time, values, stop - 2 * span, stop - span)
+    _, last = period_means(time, values, stop - span, stop)
+    return float(abs(np.mean(last) - np.mean(earlier)))
 
 
 def settle_time(time, values, start, stop, band=SETTLE_BAND):

@@ -40,8 +40,8 @@ xslicer vdds 0 outp outn slicer_load
 set num_threads=1
 save v(vtune) v(outp) v(outn)
 tran 0.5n 6u 0 1n
-meas tran vtune_first avg v(vtune) from=5u to=5.5u
-meas tran vtune_last avg v(vtune) from=5.5u to=6u
+meas tran vtune_first avg v(vtune) from=4u to=5u
+meas tran vtune_last avg v(vtune) from=5u to=6u
 meas tran vtune_settled avg v(vtune) from=5u to=6u
 let vtune_drift_mv = abs(vtune_last - vtune_first) * 1000
 print vtune_drift_mv

@@ -1,5 +1,3 @@
-* slicer input stage that loads the filter outputs
-
 .subckt slicer_load vdd vss inp inn
 * input pair of the slicer's preamplifier, 150 fF a side with its wiring
 xmp dp inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725

@@ -123,7 +123,15 @@ def test_overshoot_of_a_damped_step_is_small():
 def test_drift_of_a_ramp():
     time = np.linspace(0, 3e-6, 30001)
     values = 1e-3 * time / 1e-6
-    assert measure.drift(time, values, 3e-6) == pytest.approx(1e-3, rel=0.05)
+    assert measure.drift(time, values, 3e-6) == pytest.approx(1e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("slope", [1e-3, -1e-3])
+def test_drift_ignores_tones_and_ripple(slope):
+    time = np.linspace(0, 3e-6, 300001)
+    tones = 2e-3 * np.sin(2 * math.pi * 1e6 * time) + 1e-3 * np.sin(2 * math.pi * 7e6 * time) + 1e-3 * np.sin(2 * math.pi * 50e6 * time)
+    assert measure.drift(time, 1.0 + tones, 3e-6) < 1e-5
+    assert measure.drift(time, 1.0 + tones + slope * time / 1e-6, 3e-6) == pytest.approx(1e-3, rel=0.01)
 
 
 def test_period_means_remove_clock_ripple():

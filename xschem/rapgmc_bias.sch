@@ -235,56 +235,101 @@ C {lab_pin.sym} 3300 30 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {code_shown.sym} 3000 400 0 0 {name=s1 only_toplevel=false value=".param replica_w=20"}
 T {W of the transconductor input device at 20 uA} 3000 350 0 0 0.2 0.2 {}
 T {RETURN FOR THE SWITCHED-CAPACITOR RESISTORS} 3600 -800 0 0 0.2 0.2 {}
-T {Two copies of the vcm string in parallel, with their own decoupling, to keep
-the sampling charge off vcm. The doubled current settles 10.8 pF within 1 us.} 3600 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=M30 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -630 0 0 {name=l138 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3820 -570 0 0 {name=l139 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 3780 -600 0 0 {name=l140 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 3820 -600 0 0 {name=l141 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 3820 -400 0 0 {name=R4 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 3820 -430 0 0 {name=l142 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 3820 -370 0 0 {name=l143 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 3800 -400 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3820 -200 0 0 {name=R5 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 3820 -230 0 0 {name=l145 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 3820 -170 0 0 {name=l146 sig_type=std_logic lab=v2_copy}
-C {lab_pin.sym} 3800 -200 0 0 {name=l147 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=M31 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -30 0 0 {name=l148 sig_type=std_logic lab=v2_copy}
-C {lab_pin.sym} 3820 30 0 0 {name=l149 sig_type=std_logic lab=vcmr_source}
-C {lab_pin.sym} 3780 0 0 0 {name=l150 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 3820 0 0 0 {name=l151 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3820 200 0 0 {name=R6 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 3820 170 0 0 {name=l152 sig_type=std_logic lab=vcmr_source}
-C {lab_pin.sym} 3820 230 0 0 {name=l153 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3800 200 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -600 0 0 {name=M32 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 -630 0 0 {name=l155 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4020 -570 0 0 {name=l156 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 3980 -600 0 0 {name=l157 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 4020 -600 0 0 {name=l158 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 4020 -400 0 0 {name=R7 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 4020 -430 0 0 {name=l159 sig_type=std_logic lab=v1_copy}
-C {lab_pin.sym} 4020 -370 0 0 {name=l160 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 4000 -400 0 0 {name=l161 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4020 -200 0 0 {name=R8 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 4020 -230 0 0 {name=l162 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 4020 -170 0 0 {name=l163 sig_type=std_logic lab=v2_copy}
-C {lab_pin.sym} 4000 -200 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=M33 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 -30 0 0 {name=l165 sig_type=std_logic lab=v2_copy}
-C {lab_pin.sym} 4020 30 0 0 {name=l166 sig_type=std_logic lab=vcmr_source}
-C {lab_pin.sym} 3980 0 0 0 {name=l167 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 4020 0 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4020 200 0 0 {name=R9 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 4020 170 0 0 {name=l169 sig_type=std_logic lab=vcmr_source}
-C {lab_pin.sym} 4020 230 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4000 200 0 0 {name=l171 sig_type=std_logic lab=vss}
+T {A unity-gain buffer copies vcm onto vcmr, so the switched resistors return into a stiff
+node and vcm itself carries no current. A two-stage amplifier drives a flipped voltage
+follower. The follower's local loop gives the low output impedance at high frequency,
+and the outer loop removes its offset.} 3600 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 -600 0 0 {name=M41 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3820 -630 0 0 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3820 -570 0 0 {name=l201 sig_type=std_logic lab=buffer_mirror}
+C {lab_pin.sym} 3780 -600 0 0 {name=l202 sig_type=std_logic lab=buffer_mirror}
+C {lab_pin.sym} 3820 -600 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {lvt loads. A regular pfet diode drops 1.3 V at ss_cold
+and would put the input pair in triode.} 3600 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -600 0 0 {name=M42 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 -630 0 0 {name=l204 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 -570 0 0 {name=l205 sig_type=std_logic lab=buffer_first}
+C {lab_pin.sym} 3980 -600 0 0 {name=l206 sig_type=std_logic lab=buffer_mirror}
+C {lab_pin.sym} 4020 -600 0 0 {name=l207 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -400 0 0 {name=M38 L=8 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -430 0 0 {name=l208 sig_type=std_logic lab=buffer_mirror}
+C {lab_pin.sym} 3780 -400 0 0 {name=l209 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 3820 -370 0 0 {name=l210 sig_type=std_logic lab=buffer_tail}
+C {lab_pin.sym} 3820 -400 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -400 0 0 {name=M39 L=8 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -430 0 0 {name=l212 sig_type=std_logic lab=buffer_first}
+C {lab_pin.sym} 3980 -400 0 0 {name=l213 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 4020 -370 0 0 {name=l214 sig_type=std_logic lab=buffer_tail}
+C {lab_pin.sym} 4020 -400 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {input pair, 40 um2 each for 1 mV sigma,
+long L keeps gm low for a 4 MHz loop} 4050 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -200 0 0 {name=M40 L=4 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -230 0 0 {name=l216 sig_type=std_logic lab=buffer_tail}
+C {lab_pin.sym} 3780 -200 0 0 {name=l217 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3820 -170 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 -200 0 0 {name=l219 sig_type=std_logic lab=vss}
+T {tail, 6 uA} 3850 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=M45 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -230 0 0 {name=l220 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 -170 0 0 {name=l221 sig_type=std_logic lab=buffer_first}
+C {lab_pin.sym} 3980 -200 0 0 {name=l222 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 4020 -200 0 0 {name=l223 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 200 0 0 {name=M43 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3820 170 0 0 {name=l224 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3820 230 0 0 {name=l225 sig_type=std_logic lab=buffer_gate}
+C {lab_pin.sym} 3780 200 0 0 {name=l226 sig_type=std_logic lab=buffer_first}
+C {lab_pin.sym} 3820 200 0 0 {name=l227 sig_type=std_logic lab=vdd}
+T {second stage, 6 uA at twice the load
+density, so the first stage balances} 3850 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 400 0 0 {name=M44 L=4 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 370 0 0 {name=l228 sig_type=std_logic lab=buffer_gate}
+C {lab_pin.sym} 3780 400 0 0 {name=l229 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3820 430 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 400 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 600 0 0 {name=M46 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 570 0 0 {name=l232 sig_type=std_logic lab=buffer_gate}
+C {lab_pin.sym} 3780 600 0 0 {name=l233 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3820 630 0 0 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 600 0 0 {name=l235 sig_type=std_logic lab=vss}
+T {off state} 3850 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 200 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 170 0 0 {name=l236 sig_type=std_logic lab=buffer_first}
+C {lab_pin.sym} 4000 230 0 0 {name=l237 sig_type=std_logic lab=buffer_zero}
+C {sky130_fd_pr/res_high_po.sym} 4000 400 0 0 {name=R10 W=0.35 L=10 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 4000 370 0 0 {name=l238 sig_type=std_logic lab=buffer_zero}
+C {lab_pin.sym} 4000 430 0 0 {name=l239 sig_type=std_logic lab=buffer_gate}
+C {lab_pin.sym} 3980 400 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {Miller compensation, 1.8 pF} 4030 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 200 0 0 {name=M49 L=4 W=130 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 170 0 0 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 230 0 0 {name=l242 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4180 200 0 0 {name=l243 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 4220 200 0 0 {name=l244 sig_type=std_logic lab=vdd}
+T {65 uA, leaves the shunt device
+15 uA when vcmr sources 30 uA} 4250 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 400 0 0 {name=M47 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 370 0 0 {name=l245 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4220 430 0 0 {name=l246 sig_type=std_logic lab=buffer_shunt}
+C {lab_pin.sym} 4180 400 0 0 {name=l247 sig_type=std_logic lab=buffer_gate}
+C {lab_pin.sym} 4220 400 0 0 {name=l248 sig_type=std_logic lab=vdd}
+T {follower, wide for a low VSG so that
+buffer_gate stays clear of vss at ss_cold} 4250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4220 600 0 0 {name=R11 W=0.35 L=37 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 4220 570 0 0 {name=l249 sig_type=std_logic lab=buffer_shunt}
+C {lab_pin.sym} 4220 630 0 0 {name=l250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4200 600 0 0 {name=l251 sig_type=std_logic lab=vss}
+T {Sets the follower current and damps the local loop. A current
+source here leaves a high-Q peak near 50 MHz, at the clock.} 4250 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 800 0 0 {name=M48 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 770 0 0 {name=l252 sig_type=std_logic lab=vcmr}
+C {lab_pin.sym} 4380 800 0 0 {name=l253 sig_type=std_logic lab=buffer_shunt}
+C {lab_pin.sym} 4420 830 0 0 {name=l254 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4420 800 0 0 {name=l255 sig_type=std_logic lab=vss}
+T {shunt device} 4450 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 -400 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4300 -430 0 0 {name=l172 sig_type=std_logic lab=vcmr}
 C {lab_pin.sym} 4300 -370 0 0 {name=l173 sig_type=std_logic lab=vss}
-T {10.8 pF, absorbs the sampling charge} 4330 -420 0 0 0.2 0.2 {}
+T {10.8 pF decoupling, takes the sampling charge} 4330 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 -200 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4300 -230 0 0 {name=l174 sig_type=std_logic lab=vcmr}
 C {lab_pin.sym} 4300 -170 0 0 {name=l175 sig_type=std_logic lab=vss}

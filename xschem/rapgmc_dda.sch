@@ -203,10 +203,10 @@ C {lab_pin.sym} 220 1120 0 0 {name=l122 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 260 1150 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 1120 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {24 uA} 180 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1120 0 0 {name=C1 model=cap_mim_m3_1 W=54.7 L=54.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1120 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 1090 0 0 {name=l125 sig_type=std_logic lab=foldy}
 C {lab_pin.sym} 480 1150 0 0 {name=l126 sig_type=std_logic lab=vtune}
-T {Hold capacitor 6 pF for the loop gain at v1 - v2 = 120 mV, returned to the fold node rather than n1
+T {Hold capacitor 5 pF, which sets the loop bandwidth at v1 - v2 = 120 mV, returned to the fold node rather than n1
 to avoid the right-half-plane zero of plain Miller feedback.} 420 1200 0 0 0.2 0.2 {}
 C {capa.sym} 720 1120 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 720 1090 0 0 {name=l127 sig_type=std_logic lab=vbp}
