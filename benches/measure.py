@@ -61,7 +61,7 @@ def phasor(time, values, frequency, start, stop, points=20000):
 
 def period_means(time, values, start, stop, period=CLOCK_PERIOD):
     """Means over whole clock periods, which take out the switched-capacitor ripple."""
-    count = int(round((stop - start) / period))
+    count = int(math.floor((stop - start) / period + 1e-6))
     if count < 1:
         raise MeasureError("the window is shorter than one clock period")
     edges = start + period * np.arange(count + 1)
@@ -119,11 +119,15 @@ def settle_time(time, values, start, stop, band=SETTLE_BAND):
     return float(centres[outside[-1]] + CLOCK_PERIOD / 2 - start)
 
 
-def overshoot_pct(time, values, step, stop, span=1e-6, averaged=True):
-    """Overshoot of a step response, in % of the step, from clock-period means or from the samples themselves."""
+def overshoot_pct(time, values, step, stop, span=1e-6, averaged=True, period_after=CLOCK_PERIOD):
+    """Overshoot of a step response, in % of the step, from clock-period means or from the samples themselves.
+
+    A step of the clock frequency changes the period over which the means must be taken, so the
+    means after the step use period_after.
+    """
     if averaged:
         _, before = period_means(time, values, step - span, step)
-        centres, after = period_means(time, values, step, stop)
+        centres, after = period_means(time, values, step, stop, period_after)
     else:
         before = values[(time >= step - span) & (time < step)]
         centres, after = time[time >= step], values[time >= step]
@@ -167,7 +171,7 @@ def startup(args, waves):
 def clock_step(args, waves):
     time = waves["time"]
     window(time, args.start - 1e-6, args.stop)
-    return [("step_overshoot_pct", overshoot_pct(time, waves["v(xdut.vtune)"], args.start, args.stop))]
+    return [("step_overshoot_pct", overshoot_pct(time, waves["v(xdut.vtune)"], args.start, args.stop, period_after=args.period))]
 
 
 def common_mode(args, waves):
@@ -212,6 +216,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, required=True, help="s")
     parser.add_argument("--span", type=float, default=1e-6, help="s")
     parser.add_argument("--nodes", nargs="*", default=[], help="node pairs NAMEp and NAMEn")
+    parser.add_argument("--period", type=float, default=CLOCK_PERIOD, help="clock period after a clock step, s")
     args = parser.parse_args(argv)
     try:
         figures = BENCHES[args.bench](args, read_waves(args.waves))

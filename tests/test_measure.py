@@ -216,3 +216,12 @@ def test_cmfb_prints_the_shared_node_then_the_replica(tmp_path, capsys):
     assert [line.split(" = ")[0] for line in lines] == ["overshoot_pct", "overshoot_pct"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.5)
     assert float(lines[1].split(" = ")[1]) == pytest.approx(100 * math.exp(-math.pi * 0.7 / math.sqrt(0.51)), abs=0.5)
+
+
+def test_overshoot_after_a_clock_step_averages_over_the_new_period():
+    time = np.linspace(0, 8e-6, 1600001)
+    step = second_order_step(time, 4e-6, 1.0, 1.01, 0.6)
+    ripple = np.where(time < 4e-6, 5e-3 * np.sin(2 * math.pi * time / 20e-9), 5e-3 * np.sin(2 * math.pi * (time - 4e-6) / 19e-9))
+    expected = 100 * math.exp(-math.pi * 0.6 / math.sqrt(1 - 0.36))
+    assert measure.overshoot_pct(time, step + ripple, 4e-6, 8e-6, period_after=19e-9) == pytest.approx(expected, abs=0.3)
+    assert abs(measure.overshoot_pct(time, step + ripple, 4e-6, 8e-6) - expected) > 0.5
