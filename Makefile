@@ -36,7 +36,7 @@ review: netlist
 	  } | $(RECORD) > doc/runs/$$bench.txt; \
 	done
 	{ echo "# written by make review from the schematic netlists"; \
-	  $(SIM) gm_offset dda_updown --corner tt --out build/signoff/review; \
+	  $(SIM) gm_offset dda_offset --corner tt --out build/signoff/review; \
 	  } | $(RECORD) > doc/runs/offset.txt
 	{ echo "# written by make review from the schematic netlists"; \
 	  $(SIM) thd multitone_low --corner ff_cold --at incm=0.005 --out build/signoff/review; \

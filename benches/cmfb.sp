@@ -32,8 +32,8 @@ xc2fp xp 0 sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
 xc2fn xn 0 sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
 xc2sp xp b2p sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
 xc2sn xn b2n sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
-xs2p b2p csw 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
-xs2n b2n csw 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
+xs2p b2p csw 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
+xs2n b2n csw 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
 cwp xp 0 20f
 cwn xn 0 20f
 

@@ -21,35 +21,40 @@ results are kept in ``doc/runs/``.
        amplifier integrates the cycle mean. Gm locks 9 % off and fc_low leaves its window at tt.
      - high
      - Rs is the cycle mean of v0 over the current, (1 + d)/(fclk Cs); Cs is set from a calibration run.
-     - ``scr_cal`` at tt, ss_hot and ff_cold (mean Rs within 0.5 % of 2.5 kOhm at tt), then ``multitone_low`` at tt.
+     - ``scr_cal`` at every corner (row ``scr_calibration``: mean Rs within 0.5 % of 2.5 kOhm at tt), then
+       ``multitone_low`` at tt.
    * - DR2
      - Tuning range. The loop must follow the MIM corner and a 2.2 times fall of triode mobility from -40 C to
        85 C. With body effect and a ceiling of VDD - 0.35 V, Gm pins at 0.9 of target at ss_hot.
      - high
      - Triode devices in an isolated p-well with the body on the string's mid node, gm R about 4, loop amplifier
        output to VDD - 0.2 V, W/L set from the ff_cold floor and 1.15 times the target reachable at ss_hot.
-     - ``tuning_range`` at the four corners and the crossings; ``multitone_low`` and ``multitone_high`` at
-       ss_hot and ff_cold.
+     - ``tuning_range`` (row ``tuning_ceiling``) at the four corners and the crossings; ``multitone_low`` and
+       ``multitone_high`` at every corner.
    * - DR3
      - Loop gain spread. S = dln(Gm)/dvtune is about 4 times larger at ff_cold than at ss_hot; a loop set for
        500 kHz at tt gives 15 to 26 % overshoot after a clock step at ff_cold.
      - high
-     - Unity gain set at ff_cold for 60 degrees or more, Cs/Cf of 0.4, hold capacitor about 20 pF, ss_hot checked
-       for 5 us settling.
-     - ``startup`` clock step at every corner; ``loop_ac`` at ff_cold and ss_hot.
+     - Unity gain set at ff_cold for 60 degrees or more, Cs/Cf of 0.4, ss_hot checked for 5 us settling. The
+       design uses a 5 pF hold capacitor in the loop amplifier's second stage: 1.05 MHz and 72 degrees at
+       ff_cold, 0.31 MHz at ss_hot.
+     - ``startup`` clock step at every corner; ``loop_ac`` (row ``loop_margin``) at every corner.
    * - DR4
      - Loop amplifier near saturation. Plain pairs carry the standing 200 mV at 88 % steering and pull down with
        2.5 uA; from a hold node at vdd, settling takes up to 7.4 us.
      - high
-     - Degenerated pairs linear to 400 mV, up and down currents within 20 %; the disabled state pulls the hold
-       node to vss, so start-up climbs at full current.
-     - ``dda_updown`` at each corner; ``startup`` from both start states at every corner.
+     - Up and down currents within 20 %; the disabled state pulls the hold node to vss, so start-up climbs at
+       full current. The design pairs v1 with v0p and v2 with v0n instead, so that each pair sits at zero input
+       at lock and carries no standing voltage.
+     - ``dda_updown`` (row ``dda_symmetry``) at each corner; ``startup`` from both start states at every corner.
    * - DR5
      - Cutoff sigma budget. The replica's own offset enters the lock as the amplifier's does, so the budget
        reaches 1.7 to 2.2 % against the 2 % row.
      - medium
-     - Replica of doubled devices, amplifier offset 1 mV or less with its tail ratio; budget about 1.3 %.
-     - ``mismatch`` at tt, with the loop settled to 0.5 mV in its last microsecond before each AC run.
+     - Replica of doubled devices, amplifier offset 1 mV or less with its tail ratio; budget about 1.3 %. With
+       v1 - v2 at 120 mV (DR8) the offsets weigh 1.7 times more.
+     - ``mismatch`` at tt, with the loop settled to 0.5 mV in its last microsecond before each AC run; rows
+       ``gm_offset_sigma`` and ``dda_offset_sigma``.
    * - DR6
      - Two CMFB loops share every core node, so a cell that benches at 9 % overshoot rings at 22 % in the filter.
      - medium
@@ -62,27 +67,29 @@ results are kept in ``doc/runs/``.
      - high
      - lvt transmission gates with Ron Cs of 1 ns or less over vcm +-150 mV; switch charge is a budget line; the
        switched capacitors return to their own decoupled vcm branch (vcmr).
-     - ``scr_cal`` at every corner and crossing, printing Rs over 1/(fclk Cs) and Ron.
+     - ``scr_cal`` (row ``scr_switch``) at every corner and crossing, printing Rs and Ron.
    * - DR8
      - The loop sets the chord Gm at v1 - v2 while the poles follow Gm at zero input; at a lock 85 mV above
        turn-on the two differ by 4.6 % at ff_cold.
      - high
-     - Lock floor 0.15 V above turn-on at ff_cold, v1 - v2 from 100 mV to 200 mV, chord error within 1.5 %.
-     - ``tuning_range`` prints the chord error at every corner and crossing; ``multitone_low`` at ff_cold.
+     - Lock floor 0.15 V above turn-on at ff_cold, v1 - v2 from 100 mV to 200 mV, chord error within 1.5 %. At
+       200 mV the triode pair still gave 2.2 % to 3.9 %, so v1 - v2 is about 120 mV.
+     - ``tuning_range`` (rows ``chord_error``, ``tuning_floor``) at every corner and the crossings;
+       ``multitone_low`` at ff_cold.
    * - DR9
      - The input common mode tunes Gm at 0.44 to 0.81 %/mV; +-30 mV at the port moves passband gain by 2 dB at
        ff_cold.
      - high
      - Input common mode within 5 mV of vcm (the driver references vcm); every core node within 2 mV of vcm.
      - ``thd`` and ``multitone_low`` with the input common mode 5 mV off vcm at ff_cold (recorded);
-       ``startup`` prints the worst core-node common-mode error at every corner.
+       ``startup`` prints the worst core-node common-mode error at every corner (row ``node_common_mode``).
    * - DR10
      - Split-tail mismatch reaches the input as dI times R and load mismatch as dI over Gm; a representative
        cell gave 4.0 mV a cell and 9.8 mV at the output.
      - high
      - Offset budgeted by device class (pair 1 mV, tails 1.5 mV, loads 1.5 mV) with about 240 um2 a tail and
        250 um2 a load.
-     - ``gm_offset`` single-cell run (recorded), then ``mismatch`` at tt.
+     - ``gm_offset`` single-cell run (row ``gm_offset_sigma``, 40 samples), then ``mismatch`` at tt.
    * - DR11
      - A pfet_01v8 load needs its gate at 0.26 to 0.39 V at ss_cold, below an NMOS-input CMFB's reach; two cells
        with 2 mV of CMFB offset split their currents 120/1 uA at a CMFB gain of 100.
@@ -95,7 +102,8 @@ results are kept in ``doc/runs/``.
      - medium
      - Output resistance is a line of the corner budget; windows open once vtune moves less than 0.5 mV in 1 us,
        with vtune averaged over whole clock periods.
-     - ``tuning_range`` prints Gm times rout; every whole-IP bench prints its vtune drift over its window.
+     - ``tuning_range`` (row ``gm_output_resistance``); every whole-IP bench prints its vtune drift over its
+       window (rows ``window_drift``).
    * - R1
      - Model agreement. If the model's reference AC run of the core takes the vtune at which the model itself
        puts Gm on target, an error in the model's Rs cancels out of the comparison, and a model 5 % off the
@@ -105,3 +113,63 @@ results are kept in ``doc/runs/``.
        corner (as ``mismatch`` does), or from the multitone cutoff, and the model must find its own lock from
        block parameters.
      - Not built yet: the ``model`` bench is on the pending list with this rule.
+
+Review of the departures from the plan
+--------------------------------------
+
+The design departs from the plan in five places: the loop amplifier's pairing and two-stage output, v1 - v2 of
+about 120 mV with a 5 pF hold capacitor, the bias block's start-up and vbp trim, the transconductor's cascoded
+loads and lag-compensated CMFB, and an RC between vtune and the core's triode gates. A reviewer who had no part
+in them worked cases through them with schematic runs at the corners and crossings. The table keeps what they
+showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R2
+     - At ff, nfet_01v8 L=0.15 um with 3.5 um fingers (bq1's C2 range switch, W=7 nf=2) stops ngspice at
+       parameter checking (Pclm not positive), so a whole-IP run at ff can abort.
+     - high
+     - The switch is W=8 nf=2 (4 um fingers), which the model accepts at every corner.
+     - Every whole-IP bench at ff_cold; ``cmfb`` holds the same switch.
+   * - R3
+     - Each loop-amplifier pair compares a replica output with v1 or v2, so a common-mode offset of the replica's
+       outputs drives the two pairs against each other: with the full 120 mV error the climb current falls from
+       7.5 uA to 1.5 uA at 200 mV of offset (ss_hot). During start-up the outputs sit 50 mV to 330 mV off vcm while
+       vcmr charges its switched capacitors, and vtune stalls for about 0.6 us.
+     - medium
+     - Not fixed: start-up still meets 5 us at every corner, with the least margin at ss_hot. The stall ends as
+       vcmr settles, so a faster vcmr start-up is the cure that keeps the offset benefit of the pairing.
+     - ``startup`` at every corner from both start states (row ``startup_settle``).
+   * - R4
+     - After a supply ramp vtune overshoots to 1.56 V at ss_hot and vcm rises 66 mV above its final value for
+       about 2 us; settling takes 4.8 us of the 5 us allowed.
+     - medium
+     - Not fixed; listed with R3, which shares its cause.
+     - ``startup`` ramp case at every corner.
+   * - R5
+     - ``tuning_range`` held the replica to a fixed 400 uS, while the loop sets 1/Rs, which follows the MIM corner
+       (Rs 2258 ohm at ss_hot, 2802 ohm at ff_cold). At ss_hot the ceiling ratio against the corner's own target
+       is 1.10, not 1.22, and ``loop_ac``'s crossover is 0.26 MHz, not 0.31 MHz.
+     - medium
+     - The bench now scales the target with a reference MIM's capacitance at the corner. Against it the ss_hot
+       ceiling is 1.08, which stays listed as unmet: triode devices of 6.6 um give 1.16 but raise S at ff_cold
+       from 4.1 to 5.3 per V, and the clock-step overshoot at ff_cold is already 12 % of the 15 % allowed.
+     - ``tuning_range`` (row ``tuning_ceiling``) at every corner and the crossings.
+   * - R6
+     - The chord error reaches 1.81 % at the ff 85 C 1.62 V crossing, above 1.5 %.
+     - low
+     - Not fixed; the crossings are recorded runs, and the four corners stay within 1.4 %.
+     - ``tuning_range`` in ``doc/runs``.
+   * - R7
+     - vtune itself carries 17 mV to 20 mV peak to peak, mostly an 11 mV spike at each phi1 edge, against the
+       1 mV ripple budget; the core's filtered line carries 0.22 mV to 0.34 mV.
+     - low
+     - The budget applies to the core's gates, which the RC keeps within it; only the replica sees the spike.
+     - A ripple row on the core's tuning line is still to be added.

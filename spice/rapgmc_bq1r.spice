@@ -23,12 +23,13 @@ cw1n n1n vss 20f
 
 * C2 BANK, 1.15 pF A SIDE
 * three gm inputs and two gm outputs (455 fF) sit on this node, so the fixed half is only 48 fF
+* switches of 4 um fingers: at ff the model refuses L=0.15 with 3.5 um fingers
 xc2fp outp vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
 xc2fn outn vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
 xc2sp outp b2p sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
 xc2sn outn b2n sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
-xs2p b2p csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
-xs2n b2n csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.041 nrs=0.041
+xs2p b2p csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
+xs2n b2n csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
 cw2p outp vss 20f
 cw2n outn vss 20f
 

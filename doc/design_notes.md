@@ -12,8 +12,10 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Slow start-up of the bias lines.** In the whole IP at tt (schematic, enable at 0.5 us) vbn reached its value only at 2 us and vbp at 3 us, because 20 uA charged about 60 pF of tail gates and 65 pF of load gates, and vcm, whose branch sat on vbp, followed at 3.5 us; the loop could start only at 4 us. The bias now drives vbn from a 100 uA diode fed by a short-channel PMOS line, sinks vbp's current from the iref line at the enable edge, and feeds the vcm strings from their own PMOS line. The lines settle within 0.83 us of enable at every corner with real gate loads. The bias draws 0.42 mA at tt instead of the 0.3 mA first planned.
 - **vbp against the tails.** With the vbp branch's NMOS at VDS = vbp (0.25 V to 0.63 V) and the tails near 0.3 V, the fixed loads carried 0.680 to 0.709 of the tail current. A half-cell replica (load, cascode, input copy on vcm, tail copy on vbn at the tails' own VDS) now trims vbp through a follower that returns the sink's surplus current, and the ratio is 0.6992 to 0.7010 over the six corners and crossings.
 - **Start-up deadlock.** With vcm fed from vbp and vbp trimmed through vcm, the bias could not start; vcm is fed from its own PMOS line.
-- **Loop bandwidth at ss_hot.** With a 6 pF hold capacitor the loop crossed at 0.26 MHz at ss_hot, and its settling tail (0.6 us) left the tuning voltage 5 mV from final 5.3 us after a supply ramp (`startup` at ss_hot). The hold capacitor is 5 pF, which puts the crossover at 0.31 MHz at ss_hot and 1.05 MHz at ff_cold with 72 degrees of margin (`loop_ac`).
-- **Chord error and v1 - v2.** At v1 - v2 of 200 mV the chord error was 2.2 % to 3.9 % over corners. The error grows with the square of the drive, so v1 - v2 is now about 120 mV (103 mV to 131 mV over the resistor corners) and the chord error 1.03 % to 1.39 % (`tuning_range`, four corners). The loop amplifier's hold capacitor went from 10 pF to 6 pF to keep the loop gain, and its offset and the replica's now weigh 1.7 times more in the cutoff sigma.
+- **Loop bandwidth at ss_hot.** With a 6 pF hold capacitor the loop's settling tail (0.6 us) left the tuning voltage 5 mV from final 5.3 us after a supply ramp (`startup` at ss_hot). The hold capacitor is 5 pF, which settles in 4.8 us there. With each corner's own Rs, `loop_ac` crosses at 0.26 MHz at ss_hot and 1.21 MHz at ff_cold with 69 degrees of margin, before the half-cycle delay and the sampled pole, which take about 7 degrees more.
+- **Tuning ceiling against the corner's own Rs.** The loop sets the replica to 1/Rs, and Rs follows the MIM corner (2258 ohm at ss_hot in `scr_cal`). Held to that target, the replica reaches only 1.08 times it at ss_hot with vtune at VDD - 0.2 V, against 1.15. Triode devices of 6.6 um instead of 6 um give 1.16, but move the ff_cold lock closer to turn-on, where S rises from 4.1 to 5.3 per V, and the loop's overshoot after a clock step at ff_cold is already 12 %. The width stays at 6 um and the row is listed as unmet.
+- **Range switch at ff.** At ff the nfet_01v8 model stops ngspice for L=0.15 um with 3.5 um fingers (Pclm not positive at parameter checking), which bq1's C2 switch (W=7 nf=2) had. It is W=8 nf=2.
+- **Chord error and v1 - v2.** At v1 - v2 of 200 mV the chord error was 2.2 % to 3.9 % over corners. The error grows with the square of the drive, so v1 - v2 is now about 120 mV (103 mV to 131 mV over the resistor corners) and the chord error 1.03 % to 1.39 % (`tuning_range`, four corners). The loop amplifier's hold capacitor went from 10 pF to 6 pF to keep the loop gain (then to 5 pF, see below), and its offset and the replica's now weigh 1.7 times more in the cutoff sigma.
 
 - **CMFB mirror threshold.** With a pfet_01v8 CMFB mirror, |Vt| near 1.2 V at ss_cold left the diode node at 0.31 V, pushed the sense pairs into triode and gave -15 mV of common-mode error. The mirror is pfet_01v8_lvt, which puts the node at 0.84 V.
 - **Channel-length modulation in the CMFB mirror.** The mirror diode sat at VSD = VSG while the loads sat at vdd - vcm, which gave 6 to 20 mV of common-mode error over corners. A cascode shared by the fixed and CMFB-driven parts of each load, with a cascoded diode, makes the two VSDs equal.
@@ -28,7 +30,7 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 
 - **Common-mode step of the replica and the shared node.** In the first `cmfb` bench the replica and the two cells sharing bq1's C2 node hung on one bias block. The replica's step pulled vcmr by 17 mV through its switched resistors, vcmr's 16 kOhm moved vcm by 2 mV for 0.6 us, and the shared node followed, which read as 15.5 % overshoot at tt. The bench now gives each part its own bias block. The replica's own final value is set against vcmr's impedance, about 17 mV for the 20 mV step.
 - **vcmr impedance.** vcmr was first two copies of the vcm string, about 8 kOhm. The replica's common-mode step pushed about 16 uA through the switched resistors into it, vcmr followed by 17 mV, and the replica settled at 17 mV for a 20 mV step with 14 % to 16 % overshoot against that value (`cmfb`, tt and ff_cold). vcmr is now a unity-gain buffer from vcm: a two-stage amplifier that removes the offset around a flipped voltage follower that gives the low output impedance. It stays within 0.25 mV of vcm at every corner and crossing and moves less than 3 uV for +-30 uA, and the replica's overshoot is 0.1 % to 0.6 %. A current source under the follower first gave a high-Q peak near 56 MHz, close to the clock, and the outer loop then oscillated at 11 MHz; a resistor in its place damps the inner loop and a 1.8 pF Miller capacitor slows the outer one to about 4 MHz. Its output impedance still peaks at 200 ohm to 490 ohm near 5 MHz.
-- **vtune ripple on the core.** The replica's switched loads kick vtune by about +-1.3 mV at 50 MHz with the 6 pF hold capacitor, and the kick reached the core nodes' common mode as +-0.7 mV. A 20 kOhm and 2 pF filter now feeds the core's triode gates from vtune. It sits outside the loop, so it adds no pole to it.
+- **vtune ripple on the core.** The replica's switched loads kick vtune at each phi1 edge, by about 11 mV for some 8 ns (17 mV to 20 mV peak to peak), and the kick reached the core nodes' common mode as +-0.7 mV. A 20 kOhm and 2 pF filter now feeds the core's triode gates from vtune, where the ripple is 0.22 mV to 0.34 mV peak to peak. It sits outside the loop, so it adds no pole to it.
 - **Capacitor values.** Estimated from the cells' measured capacitance (75.5 fF input and 104 fF output a side, differential drive, at tt), the banks gave 9.30 MHz and 17.8 MHz in an AC run of the core at the settled vtune (`mismatch` at tt, nominal). That reads as about 2.7 % less core Gm than the replica sets and about 4.6 % of each node's capacitance in parasitics not counted, and every bank was trimmed by those two factors.
 
 ## Loop amplifier
@@ -36,6 +38,6 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Fold nodes.** In the first cut a weak cascode-bias diode left the fold nodes 0.7 V below vdd, so the output could not rise past about 1.0 V. A wider diode fixed that, but raising the fold nodes too far pushed the fold sources into triode and halved the gain. The fold nodes now sit about 0.35 V below vdd.
 - **Offset with a standing input.** With the pairs taking (v0p, v0n) and (v1, v2), each carries the standing 200 mV at lock, so the tail ratio, the degeneration resistors and every current source enter the offset: 3.3 mV sigma (30 seeds at tt) against 1 mV.
 - **Top of the output range.** The fold source and PMOS cascode need about 0.35 V, so the first cut held balance only to about VDD - 0.5 V.
-- **Second cut.** The pairs now take v1 against v0p and v2 against v0n. Each sits at zero input at lock, so the tail ratio only scales Gm and the pairs need no degeneration. A folded-cascode first stage with large fold sources (980 um2) and a PMOS common-source second stage hold balance within 0.11 mV from 0.3 V to VDD - 0.3 V at every corner, with a 10 pF hold capacitor from vtune to the output-side fold node. Offset is 0.59 mV sigma (`dda_updown`, 30 seeds at tt).
+- **Second cut.** The pairs now take v1 against v0p and v2 against v0n. Each sits at zero input at lock, so the tail ratio only scales Gm and the pairs need no degeneration. A folded-cascode first stage with large fold sources (980 um2) and a PMOS common-source second stage hold balance within 0.11 mV from 0.3 V to VDD - 0.3 V at every corner, with the hold capacitor from vtune to the output-side fold node (10 pF in that cut, 5 pF now, see the loop bandwidth note). Offset is 0.59 mV sigma (`dda_updown`, 30 seeds at tt).
 - **Threshold of long PMOS devices.** pfet_01v8 near 1.06 V of threshold at long L left no headroom for a standard-threshold cascode and output stage at ss_cold. Those devices are lvt; the fold sources stay standard-threshold, whose mismatch is about half that of lvt.
 - **Start-up of the bias lines.** The fold-source gate line carries about 16 pF of gate and charged from a few uA, so the tails collapsed the fold node and vtune jumped to the rail when it recovered. A header switch now holds the PMOS bias lines at vss while disabled, so they charge quickly at enable, and the output mirror's gate is pulled to vss while disabled, which removed a kick of vtune to 0.7 V.
