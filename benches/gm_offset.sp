@@ -18,8 +18,8 @@ Icm vdd vcm 20u
 XMCM vcm vcm vcms vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2
 XRCM vcms vss vss sky130_fd_pr__res_high_po W=0.35 L=14.1
 
-* tt lock point of tuning_range.sp
-Vtune vtune 0 1.14
+* tt lock point from tuning_range
+Vtune vtune 0 1.11
 
 Vdiff vd 0 0
 Einp inp vcm vd 0 0.5

@@ -19,13 +19,13 @@ XMCM vcm vcm vcms vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2
 XRCM vcms vss vss sky130_fd_pr__res_high_po W=0.35 L=14.1
 
 * LOCK POINT
-* A third cell at the replica's chord condition (200 mV in, outputs held at vcm)
+* A third cell at the replica's chord condition (120 mV in, outputs held at vcm)
 * finds the vtune that gives 200 uS at this corner.
 Vtune vtune 0 1.14
 Vx x 0 0.5
 Bcal vtune_cal 0 V = v(x) * (v(vdd) - 0.2)
-Vcalp calp_in vcm 0.1
-Vcaln vcm calp_n 0.1
+Vcalp calp_in vcm 0.06
+Vcaln vcm calp_n 0.06
 Vholdp hold_p vcm 0
 Vholdn hold_n vcm 0
 X3 vdd vss vbn vbp vcm vtune_cal calp_in calp_n hold_p hold_n rapgmc_gm
@@ -44,7 +44,7 @@ X2 vdd vss vbn vbp vcm vtune outp outn outn outp rapgmc_gm
 .control
 save vtune_cal vdd i(vholdp) i(vholdn)
 dc Vx 0 1 0.0025
-let gm_chord = (i(vholdp) - i(vholdn)) / 0.2
+let gm_chord = (i(vholdp) - i(vholdn)) / 0.12
 let vt = v(vtune_cal)
 meas dc vtune_lock find vt when gm_chord=200u
 alter vtune dc = $&vtune_lock

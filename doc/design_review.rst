@@ -163,9 +163,10 @@ showed.
        from 4.1 to 5.3 per V, and the clock-step overshoot at ff_cold is already 12 % of the 15 % allowed.
      - ``tuning_range`` (row ``tuning_ceiling``) at every corner and the crossings.
    * - R6
-     - The chord error reaches 1.81 % at the ff 85 C 1.62 V crossing, above 1.5 %.
+     - The chord error reaches 1.81 % at the ff 85 C 1.62 V crossing, above 1.5 % (1.64 % in the recorded
+       ``tuning_range`` run).
      - low
-     - Not fixed; the crossings are recorded runs, and the four corners stay within 1.4 %.
+     - Not fixed; the crossings are recorded runs, and the four corners stay within 1.45 %.
      - ``tuning_range`` in ``doc/runs``.
    * - R7
      - vtune itself carries 17 mV to 20 mV peak to peak, mostly an 11 mV spike at each phi1 edge, against the

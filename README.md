@@ -17,7 +17,23 @@ The transconductor is an nfet_01v8 pair with split tails and two nfet_01v8_lvt t
 
 Figures from the schematic (leaf cells in xschem, levels above in SPICE), with the run named in each row. Each row's limit is the specification's; `signoff/pending` lists what is not met yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Run |
+|---|---|---|---|---|
+| Low-range cutoff (`fc_low`, `function_typical`) | 9.2 MHz to 10.8 MHz | 10.00 MHz | 9.86 MHz at ff_cold (10.08 MHz at ss_cold) | `multitone_low` |
+| High-range cutoff (`fc_high`) | 18 MHz to 22 MHz | 19.88 MHz | 19.19 MHz at ff_cold (20.21 MHz at ss_cold) | `multitone_high` |
+| THD, 300 mVpp differential at 1 MHz, low range | -34 dBc or less (stretch -40 dBc) | -56.4 dBc | -49.7 dBc at ff_cold | `thd` |
+| Supply current at typical | 4 mA or less | 2.23 mA | | `startup` |
+| Low-range cutoff sigma over mean | 2 % or less | 1.17 % (30 samples) | | `mismatch` |
+| High-range cutoff sigma over mean | 2 % or less | 1.21 % (30 samples) | | `mismatch` |
+| Differential output offset sigma | 8 mV or less | 4.38 mV (30 samples) | | `mismatch` |
+| Tuning voltage within 5 mV of final after enable (after a supply ramp) | 5 us or less | 2.24 us (3.46 us) | 4.78 us at ss_hot after a supply ramp | `startup` |
+| Replica loop error at the end of start-up | 2 % or less | 0.05 % | 0.11 % at ff_cold | `startup` |
+| Tuning voltage overshoot after a clock step | 15 % or less | 0.4 % | 12.2 % at ff_cold | `startup` |
+| CMFB overshoot, shared core node and replica | 15 % or less | 4.8 % and 0.1 % | 6.5 % at ff_cold | `cmfb` |
+| Model against transistors, group delay from the model | 3 %, 3 % (stretch 5 %) | not built | | `model` |
+| Area of the drawn first biquad and replica | stretch | not drawn | | |
+
+The figures come from a whole `signoff run signoff/rapgmc.toml`, the command that `make test` runs, which also leaves `build/signoff/rapgmc/spec/table.md`. The project's own block rows (switched-capacitor calibration, tuning range, chord error, offsets, loop margin, core common mode) are in the same table; `tuning_ceiling` (1.08 at ss_hot against 1.15) and `node_common_mode` (2.05 mV at ss_cold against 2 mV) are not met and stand in `signoff/pending` with the model and the layout.
 
 ## Use
 
