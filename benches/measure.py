@@ -8,7 +8,6 @@ import numpy as np
 
 CLOCK_PERIOD = 20e-9
 SETTLE_BAND = 5e-3
-DRIFT_LIMIT = 0.5e-3
 
 
 class MeasureError(Exception):
@@ -140,7 +139,13 @@ def overshoot_pct(time, values, step, stop, span=1e-6, averaged=True, period_aft
 
 # BENCHES
 
+def needs(items, what):
+    if not items:
+        raise MeasureError(f"no {what} given")
+
+
 def multitone(args, waves):
+    needs(args.tones, "tones")
     time = waves["time"]
     start, stop = window(time, args.stop - args.span, args.stop)
     output = waves["v(outp)"] - waves["v(outn)"]
@@ -150,6 +155,7 @@ def multitone(args, waves):
 
 
 def thd(args, waves):
+    needs(args.tones, "fundamental")
     time = waves["time"]
     start, stop = window(time, args.stop - args.span, args.stop)
     output = waves["v(outp)"] - waves["v(outn)"]
@@ -176,6 +182,7 @@ def clock_step(args, waves):
 
 def common_mode(args, waves):
     """Largest distance of a core node's common mode from vcm, over the last microsecond."""
+    needs(args.nodes, "nodes")
     time = waves["time"]
     start, stop = window(time, args.stop - 1e-6, args.stop)
     _, reference = period_means(time, waves["v(vcm)"], start, stop)

@@ -225,3 +225,12 @@ def test_overshoot_after_a_clock_step_averages_over_the_new_period():
     expected = 100 * math.exp(-math.pi * 0.6 / math.sqrt(1 - 0.36))
     assert measure.overshoot_pct(time, step + ripple, 4e-6, 8e-6, period_after=19e-9) == pytest.approx(expected, abs=0.3)
     assert abs(measure.overshoot_pct(time, step + ripple, 4e-6, 8e-6) - expected) > 0.5
+
+
+@pytest.mark.parametrize("bench", ["thd", "multitone", "common_mode"])
+def test_missing_tones_or_nodes_fail(tmp_path, bench):
+    time = np.linspace(0, 2e-6, 2001)
+    flat = 0 * time + 1.0
+    path = write_waves(tmp_path / "waves.txt", {"time": time, "v(outp)": flat, "v(outn)": flat, "v(inp)": flat,
+                                                 "v(inn)": flat, "v(xdut.vtune)": flat, "v(vcm)": flat})
+    assert measure.main([bench, str(path), "--stop", "2e-6"]) == 1
