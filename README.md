@@ -20,7 +20,7 @@ Figures from the schematic (leaf cells in xschem, levels above in SPICE), with t
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
 | Low-range cutoff (`fc_low`, `function_typical`) | 9.2 MHz to 10.8 MHz | 10.00 MHz | 9.86 MHz at ff_cold (10.08 MHz at ss_cold) | `multitone_low` |
-| High-range cutoff (`fc_high`) | 18 MHz to 22 MHz | 19.88 MHz | 19.19 MHz at ff_cold (20.21 MHz at ss_cold) | `multitone_high` |
+| High-range cutoff (`fc_high`) | 18 MHz to 22 MHz | 19.88 MHz | 19.20 MHz at ff_cold (20.21 MHz at ss_cold) | `multitone_high` |
 | THD, 300 mVpp differential at 1 MHz, low range | -34 dBc or less (stretch -40 dBc) | -56.4 dBc | -49.7 dBc at ff_cold | `thd` |
 | Supply current at typical | 4 mA or less | 2.23 mA | | `startup` |
 | Low-range cutoff sigma over mean | 2 % or less | 1.17 % (30 samples) | | `mismatch` |

@@ -30,17 +30,17 @@ The cutoff is the -3 dB point against the lowest tone of a transient multitone o
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Cutoff, 10 MHz range | 10.00 MHz | 10.08 MHz | 9.94 MHz | 9.86 MHz | 9.2 MHz to 10.8 MHz |
-| Cutoff, 20 MHz range | 19.88 MHz | 20.21 MHz | 19.92 MHz | 19.19 MHz | 18 MHz to 22 MHz |
+| Cutoff, 20 MHz range | 19.88 MHz | 20.21 MHz | 19.92 MHz | 19.20 MHz | 18 MHz to 22 MHz |
 | THD, 300 mVpp differential at 1 MHz, 10 MHz range | -56.4 dBc | -50.1 dBc | -51.0 dBc | -49.7 dBc | -34 dBc or less |
 | Supply current, loop running, quiet input | 2.23 mA | | | | 4 mA or less at tt |
 
-The passband gain is -0.56 dB at 100 kHz (AC run of the core at the settled vtune, tt), set by the cells' finite output resistance (Gm times rout of 57 to 97 over the corners). The group delay has not been computed yet; it will come from the model.
+The passband gain is -0.56 dB at 100 kHz (AC run of the core at the settled vtune, tt), set by the cells' finite output resistance (Gm times rout of 60 to 95 over the corners). The group delay has not been computed yet; it will come from the model.
 
 ![Tone gains of the multitone in both ranges at the four corners](plots/response.png)
 
 The plot is made by `doc/plots/plot.py` from the `multitone_low` and `multitone_high` waveforms of a sign-off run (schematic).
 
-The tuning loop holds the replica at 1/Rs, with Rs = 2495 ohm at tt from `scr_cal` (cycle mean of v0 over a DC current, 50 MHz clock), and v1 - v2 is 118 mV at tt (103 mV to 131 mV over the resistor corners). The replica locks at vtune = 1.11 V at tt (0.98 V at ff_cold, 1.34 V at ss_hot against the corner's own Rs).
+The tuning loop holds the replica at 1/Rs, with Rs = 2495 ohm at tt from `scr_cal` (cycle mean of v0 over a DC current, 50 MHz clock), and v1 - v2 is 118 mV at tt (103 mV to 131 mV over the resistor corners). The replica locks at vtune = 1.11 V at tt (0.96 V at ff_cold, 1.35 V at ss_hot against the corner's own Rs).
 
 ## Start-up
 
@@ -67,7 +67,7 @@ Mismatch runs take 30 fixed-seed samples at tt. Each runs the loop until vtune m
 | Cutoff sigma over mean, 10 MHz range | 1.17 % | 2 % |
 | Cutoff sigma over mean, 20 MHz range | 1.21 % | 2 % |
 | Differential output offset sigma | 4.38 mV | 8 mV |
-| Transconductor input offset sigma (40 samples, one cell) | 1.83 mV | 2.5 mV (design) |
+| Transconductor input offset sigma (40 samples, one cell) | 1.93 mV | 2.5 mV (design) |
 | Loop amplifier input offset sigma | 0.68 mV | 1 mV (design) |
 
 No figure here is trimmed. The core's common mode stays within 2.05 mV of vcm at every corner (worst at ss_cold), which moves Gm by about 0.5 % per mV.
