@@ -4,7 +4,6 @@ dda_offset: input offset of the loop amplifier at mid range
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .option num_threads=1
-.csparam vsupply = {vdd}
 .include dda_fixture.sp
 
 * an offset run alone, for the mismatch samples

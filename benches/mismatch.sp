@@ -42,7 +42,6 @@ save v(vtune) v(outp) v(outn)
 tran 0.5n 6u 0 1n
 meas tran vtune_first avg v(vtune) from=4u to=5u
 meas tran vtune_last avg v(vtune) from=5u to=6u
-meas tran vtune_settled avg v(vtune) from=5u to=6u
 let vtune_drift_mv = abs(vtune_last - vtune_first) * 1000
 print vtune_drift_mv
 
@@ -53,7 +52,7 @@ if vtune_drift_mv > 0.5
 end
 
 * CORE AT THE SETTLED TUNING VOLTAGE
-alter vcore dc = vtune_settled
+alter vcore dc = vtune_last
 alter vhold dc = 1
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
