@@ -1,12 +1,12 @@
 * rapgmc_bq2 second biquad (f0 17.55 MHz, Q 0.916 in the 10 MHz range)
 
-.subckt rapgmc_bq2 vdd vss vbn vbp vcm vtune csw inp inn outp outn
+.subckt rapgmc_bq2 vdd vss vbn vbp vcm csw vtunec inp inn outp outn
 
 * INTEGRATORS
-xgm5 vdd vss vbn vbp vcm vtune inp inn n3p n3n rapgmc_gm
-xgm6 vdd vss vbn vbp vcm vtune outn outp n3p n3n rapgmc_gm
-xgm7 vdd vss vbn vbp vcm vtune n3p n3n outp outn rapgmc_gm
-xgm8 vdd vss vbn vbp vcm vtune outn outp outp outn rapgmc_gm
+xgm5 vdd vss vbn vbp vcm vtunec inp inn n3p n3n rapgmc_gm
+xgm6 vdd vss vbn vbp vcm vtunec outn outp n3p n3n rapgmc_gm
+xgm7 vdd vss vbn vbp vcm vtunec n3p n3n outp outn rapgmc_gm
+xgm8 vdd vss vbn vbp vcm vtunec outn outp outp outn rapgmc_gm
 
 * C3 BANK, 1.98 pF A SIDE
 xc3fp n3p vss sky130_fd_pr__cap_mim_m3_1 W=16.6 L=16.6

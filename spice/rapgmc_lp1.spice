@@ -1,10 +1,10 @@
 * rapgmc_lp1 first-order section (real pole at 15.02 MHz in the 10 MHz range)
 
-.subckt rapgmc_lp1 vdd vss vbn vbp vcm vtune csw inp inn outp outn
+.subckt rapgmc_lp1 vdd vss vbn vbp vcm csw vtunec inp inn outp outn
 
 * INTEGRATOR
-xgm9 vdd vss vbn vbp vcm vtune inp inn outp outn rapgmc_gm
-xgm10 vdd vss vbn vbp vcm vtune outn outp outp outn rapgmc_gm
+xgm9 vdd vss vbn vbp vcm vtunec inp inn outp outn rapgmc_gm
+xgm10 vdd vss vbn vbp vcm vtunec outn outp outp outn rapgmc_gm
 
 * C5 BANK, 2.12 pF A SIDE
 * the slicer input and its wiring (150 fF a side) are part of this node

@@ -17,6 +17,7 @@ C {opin.sym} -400 -240 0 0 {name=p10 lab=v1}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=v2}
 C {opin.sym} -400 -160 0 0 {name=p12 lab=enb}
 C {opin.sym} -400 -120 0 0 {name=p13 lab=csw}
+C {iopin.sym} -400 -80 0 0 {name=p14 lab=vmid}
 T {REFERENCE LINES} -200 -800 0 0 0.2 0.2 {}
 T {The iref line stays biased while disabled, so every
 line below starts from a settled reference at enable.} -200 -760 0 0 0.2 0.2 {}
@@ -123,7 +124,7 @@ C {lab_pin.sym} 1220 -230 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -170 0 0 {name=l68 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1180 -200 0 0 {name=l69 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 1220 -200 0 0 {name=l70 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=M18 L=3 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=M18 L=1.8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -630 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -570 0 0 {name=l72 sig_type=std_logic lab=vbp_cascode}
 C {lab_pin.sym} 1380 -600 0 0 {name=l73 sig_type=std_logic lab=vbp_cascode}
@@ -155,12 +156,12 @@ C {lab_pin.sym} 2020 -370 0 0 {name=l86 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 1980 -400 0 0 {name=l87 sig_type=std_logic lab=vbp_cascode}
 C {lab_pin.sym} 2020 -400 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {cascode at 1.5 uA/um} 2050 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M22 L=0.5 W=42 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M22 L=0.5 W=21 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 0 {name=l89 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 2020 -170 0 0 {name=l90 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 1980 -200 0 0 {name=l91 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2020 -200 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {input device copy, 1 uA/um} 2050 -220 0 0 0.2 0.2 {}
+T {input device copy, 2 uA/um like the cells} 2050 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M23 L=4 W=42 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l93 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 2020 30 0 0 {name=l94 sig_type=std_logic lab=vss}
@@ -195,28 +196,28 @@ C {lab_pin.sym} 2020 570 0 0 {name=l111 sig_type=std_logic lab=replica_precharge
 C {lab_pin.sym} 2020 630 0 0 {name=l112 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 1980 600 0 0 {name=l113 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2020 600 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {COMMON-MODE REFERENCE, V1 AND V2} 2800 -800 0 0 0.2 0.2 {}
+T {COMMON-MODE REFERENCE} 2800 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=M28 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 0 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 -570 0 0 {name=l116 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 3020 -570 0 0 {name=l116 sig_type=std_logic lab=vcm_top}
 C {lab_pin.sym} 2980 -600 0 0 {name=l117 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 3020 -600 0 0 {name=l118 sig_type=std_logic lab=vdd}
 T {20 uA from pref, not from vbp, because the vbp trim needs vcm first} 3050 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3020 -400 0 0 {name=R1 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 3020 -430 0 0 {name=l119 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 3020 -430 0 0 {name=l119 sig_type=std_logic lab=vcm_top}
 C {lab_pin.sym} 3020 -370 0 0 {name=l120 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3000 -400 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {60 mV at 20 uA, so that the chord error stays small} 3050 -420 0 0 0.2 0.2 {}
+T {60 mV at 20 uA sets the replica device's VDS} 3050 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3020 -200 0 0 {name=R2 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l122 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 3020 -170 0 0 {name=l123 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 3020 -170 0 0 {name=l123 sig_type=std_logic lab=vcm_bottom}
 C {lab_pin.sym} 3000 -200 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M29 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l125 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 3020 -30 0 0 {name=l125 sig_type=std_logic lab=vcm_bottom}
 C {lab_pin.sym} 3020 30 0 0 {name=l126 sig_type=std_logic lab=vcm_source}
 C {lab_pin.sym} 2980 0 0 0 {name=l127 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3020 0 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {input device replica at 1 uA/um, gate at the string midpoint} 3050 -20 0 0 0.2 0.2 {}
+T {input device replica at 1 uA/um, half the cells' density, which moves 35 mV of headroom from the tails to the loads} 3050 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3020 200 0 0 {name=R3 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 0 {name=l129 sig_type=std_logic lab=vcm_source}
 C {lab_pin.sym} 3020 230 0 0 {name=l130 sig_type=std_logic lab=vss}
@@ -233,7 +234,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 0 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 3300 -30 0 0 {name=l136 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3300 30 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {code_shown.sym} 3000 400 0 0 {name=s1 only_toplevel=false value=".param replica_w=20"}
-T {W of the transconductor input device at 20 uA} 3000 350 0 0 0.2 0.2 {}
+T {vcm replica width} 3000 350 0 0 0.2 0.2 {}
 T {RETURN FOR THE SWITCHED-CAPACITOR RESISTORS} 3600 -800 0 0 0.2 0.2 {}
 T {A unity-gain buffer copies vcm onto vcmr, so the switched resistors return into a stiff
 node and vcm itself carries no current. A two-stage amplifier drives a flipped voltage
@@ -367,3 +368,28 @@ C {lab_pin.sym} 5520 -230 0 0 {name=l196 sig_type=std_logic lab=csw}
 C {lab_pin.sym} 5520 -170 0 0 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5480 -200 0 0 {name=l198 sig_type=std_logic lab=range}
 C {lab_pin.sym} 5520 -200 0 0 {name=l199 sig_type=std_logic lab=vss}
+T {V1 AND V2} 2800 600 0 0 0.2 0.2 {}
+T {The string hangs on vmid, the shorted outputs of a transconductor with its inputs
+on vcm, so that the replica's inputs sit at the common mode that the cells' own
+CMFB gives the core nodes. 2 uA keeps the source and sink mismatch under 0.1 mV there.} 2800 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 800 0 0 {name=M50 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 0 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 830 0 0 {name=l201 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 2980 800 0 0 {name=l202 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 3020 800 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {2 uA from pref} 3050 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3020 1000 0 0 {name=R4 W=0.35 L=28 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 0 {name=l204 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 3020 1030 0 0 {name=l205 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 3000 1000 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {60 mV at 2 uA, so that the chord error stays small} 3050 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3020 1200 0 0 {name=R5 W=0.35 L=28 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 0 {name=l207 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 3020 1230 0 0 {name=l208 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 3000 1200 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1400 0 0 {name=M51 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1370 0 0 {name=l210 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 3020 1430 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2980 1400 0 0 {name=l212 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3020 1400 0 0 {name=l213 sig_type=std_logic lab=vss}
+T {2 uA from vbn} 3050 1380 0 0 0.2 0.2 {}

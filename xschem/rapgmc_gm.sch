@@ -14,13 +14,13 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=inp}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=inn}
 C {opin.sym} -400 320 0 0 {name=p9 lab=outp}
 C {opin.sym} -400 360 0 0 {name=p10 lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=30 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input pair, 1 uA/um like the vcm replica} -40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.5 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input pair, 15 um2: its 40 fF input and 48 fF output sit on the smallest node} -40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.5 W=30 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=sn}
@@ -36,13 +36,13 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M5 L=2 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M5 L=2 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=mid}
-T {triode degeneration, body on mid (isolated p-well)} 760 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M6 L=2 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {triode degeneration, body on mid (isolated p-well); W=7 reaches 1.15 times the target at ss_hot} 760 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M6 L=2 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=mid}
@@ -97,23 +97,23 @@ C {lab_pin.sym} 1180 400 0 0 {name=l58 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1220 430 0 0 {name=l59 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1220 400 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {dummy diode, copy of M13 for sense drain balance} 1160 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M16 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M16 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l61 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1380 400 0 0 {name=l62 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1420 430 0 0 {name=l63 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1420 400 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {CMFB sense pairs, 16 um2, W/L=4 to stay linear over the output swing} 1360 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M17 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {CMFB sense pairs, W/L=4 to stay linear over the output swing, 4 um2 to keep the output light} 1360 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M17 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l65 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 830 0 0 {name=l67 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 20 800 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M18 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M18 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l69 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 180 800 0 0 {name=l70 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 830 0 0 {name=l71 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 220 800 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M19 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M19 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l73 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 380 800 0 0 {name=l74 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 830 0 0 {name=l75 sig_type=std_logic lab=tb}
@@ -129,24 +129,17 @@ C {lab_pin.sym} 820 770 0 0 {name=l81 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 780 800 0 0 {name=l82 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 830 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 800 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=M22 L=3 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=M22 L=1.8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 800 0 0 {name=l86 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1020 830 0 0 {name=l87 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1020 800 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {cascode bias, 3 uA} 960 860 0 0 0.2 0.2 {}
+T {cascode bias, 3 uA, L set so that load and cascode keep equal margins at ss_hot and ss_cold} 960 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M23 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l89 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1180 800 0 0 {name=l90 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 830 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1200 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1170 0 0 {name=l93 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 0 1230 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {wire load estimate} -40 1260 0 0 0.2 0.2 {}
-C {capa.sym} 200 1200 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1170 0 0 {name=l95 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 200 1230 0 0 {name=l96 sig_type=std_logic lab=sn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=M24 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 800 0 0 {name=l98 sig_type=std_logic lab=cmfb_slow}
