@@ -62,8 +62,8 @@ xdda vdd 0 vbnr enbr v0p v0n v1r v2r vtune rapgmc_dda
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xp) v(xn) v(v0p) v(v0n) v(vtune)
+save v(step) v(xp) v(xn) v(v0p) v(v0n) v(vtune)
 tran 0.1n 8u 0 0.5n
 linearize
-wrdata waves.txt v(xp) v(xn) v(v0p) v(v0n) v(vtune)
+wrdata waves.txt v(step) v(xp) v(xn) v(v0p) v(v0n) v(vtune)
 .endc

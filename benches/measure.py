@@ -8,6 +8,9 @@ import numpy as np
 
 CLOCK_PERIOD = 20e-9
 SETTLE_BAND = 5e-3
+EDGE_FRACTION = 0.01
+TURNON_FRACTION = 0.1
+LAST_SPAN = 1e-6
 
 
 class MeasureError(Exception):
@@ -37,6 +40,32 @@ def read_waves(path):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
+def read_stimulus(path):
+    """Tones, window span and stop time that a deck echoes into its run folder, one name and its values a line."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"no stimulus file: {error}") from None
+    stimulus = {}
+    for words in lines:
+        try:
+            stimulus[words[0].lower()] = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}: '{' '.join(words)}' is not a name and numbers") from None
+    for name, count in (("tones", None), ("span", 1), ("stop", 1)):
+        values = stimulus.get(name, [])
+        if not values or (count and len(values) != count) or not all(math.isfinite(value) and value > 0 for value in values):
+            raise MeasureError(f"{path}: no valid '{name}' line")
+    return stimulus["tones"], stimulus["span"][0], stimulus["stop"][0]
+
+
+def vector(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no vector {name} in the waveforms")
+    return waves[name]
+
+
 def window(time, start, stop):
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"window {start:g} s to {stop:g} s lies outside the run ({time[0]:g} s to {time[-1]:g} s)")
@@ -58,6 +87,15 @@ def phasor(time, values, frequency, start, stop, points=20000):
     return 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
 
 
+def strongest_tone(time, values, start, stop, points=20000):
+    """Frequency of the largest line of the window's spectrum, DC left out."""
+    _, samples = resample(time, values, start, stop, points)
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
+    if np.max(spectrum[1:]) == 0:
+        raise MeasureError("the input carries no tone")
+    return (1 + int(np.argmax(spectrum[1:]))) / (stop - start)
+
+
 def period_means(time, values, start, stop, period=CLOCK_PERIOD):
     """Means over whole clock periods, which take out the switched-capacitor ripple."""
     count = int(math.floor((stop - start) / period + 1e-6))
@@ -69,6 +107,51 @@ def period_means(time, values, start, stop, period=CLOCK_PERIOD):
         grid = np.linspace(left, right, 65)
         means.append(np.trapezoid(np.interp(grid, time, values), grid) / period)
     return edges[:-1] + period / 2, np.array(means)
+
+
+# EDGES
+
+def edge_time(time, values, fraction=EDGE_FRACTION):
+    """Time at which a source first passes a fraction of its swing from its first sample to its last.
+
+    With 1 % this is the start of the edge, which for enable tied to a ramping supply is the start of the ramp.
+    """
+    initial, final = values[0], values[-1]
+    if abs(final - initial) < 1e-6:
+        raise MeasureError("the source does not step")
+    progress = (values - initial) / (final - initial)
+    index = int(np.nonzero(progress >= fraction)[0][0])
+    before = progress[index - 1]
+    return float(time[index - 1] + (time[index] - time[index - 1]) * (fraction - before) / (progress[index] - before))
+
+
+def rising_edges(time, clock):
+    level = (np.max(clock) + np.min(clock)) / 2
+    above = clock >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+
+
+def clock_step(time, clock):
+    """Rising edge at which the clock period changes, with the periods before and after; None for a steady clock."""
+    edges = rising_edges(time, clock)
+    periods = np.diff(edges)
+    if len(periods) < 20:
+        raise MeasureError(f"the clock has {len(edges)} rising edges, too few to find its period")
+    before, after = float(np.median(periods[:len(periods) // 2])), float(np.median(periods[-10:]))
+    if abs(after - before) < 0.01 * before:
+        return None, before, before
+    index = int(np.nonzero(np.abs(periods - after) > 0.01 * after)[0][-1]) + 1
+    if np.any(np.abs(periods[:index] - before) > 0.01 * before):
+        raise MeasureError("the clock period is not steady before its step")
+    return float(edges[index]), before, after
+
+
+def startup_window(time, waves):
+    """From the enable edge to the clock step, or to the end of the run where the clock does not step."""
+    step, period, _ = clock_step(time, vector(waves, "v(phi1)"))
+    start, stop = window(time, edge_time(time, vector(waves, "v(enable)")), step if step else time[-1])
+    return start, stop, period
 
 
 # FIGURES
@@ -95,37 +178,87 @@ def thd_dbc(time, values, fundamental, start, stop, harmonics=9):
     return 20 * math.log10(math.sqrt(sum(level ** 2 for level in rest)) / base)
 
 
-def drift(time, values, stop, span=1e-6):
+def drift(time, values, stop, span=LAST_SPAN, period=CLOCK_PERIOD, tones=()):
     """How far the mean over the last span before stop lies from the mean over the span before it.
 
-    A span of 1 us holds whole periods of the clock and of every tone on the 1 MHz grid, so the
-    ripple and the signal that reach vtune drop out and only its settling is left.
+    A span of 1 us holds whole clock periods and whole periods of every tone on the 1 MHz grid, so the
+    ripple and the signal that reach vtune drop out and only its settling is left. The tones passed in
+    are fitted over both spans together with a straight line and taken out first, which removes the
+    multitone's 0.5 MHz tone (about 10 uV on vtune) that does not fit the span. Its intermodulation
+    products at odd multiples of 0.5 MHz stay in and add a few microvolts.
     """
-    _, earlier = period_means(time, values, stop - 2 * span, stop - span)
-    _, last = period_means(time, values, stop - span, stop)
-    return float(abs(np.mean(last) - np.mean(earlier)))
+    centres, means = period_means(time, values, stop - 2 * span, stop, period)
+    partial = [tone for tone in tones if abs(tone * span - round(tone * span)) > 1e-6]
+    if partial:
+        offset = centres - np.mean(centres)
+        sinusoids = [wave(2 * math.pi * tone * centres) for tone in tones for wave in (np.cos, np.sin)]
+        basis = np.column_stack([np.ones_like(offset), offset, *sinusoids])
+        coefficients = np.linalg.lstsq(basis, means, rcond=None)[0]
+        means = means - basis[:, 2:] @ coefficients[2:]
+    half = len(means) // 2
+    return float(abs(np.mean(means[half:]) - np.mean(means[:half])))
 
 
-def settle_time(time, values, start, stop, band=SETTLE_BAND):
-    """Time after start at which the period-averaged value last lies outside the band around its final value."""
-    centres, means = period_means(time, values, start, stop)
-    final = np.mean(means[centres > stop - 1e-6])
-    outside = np.nonzero(np.abs(means - final) > band)[0]
-    if len(outside) == 0:
+def lock_error_pct(time, waves, start, stop, period=CLOCK_PERIOD):
+    """Replica loop error as a magnitude, in % of v1 - v2.
+
+    The error is the mean over whole clock periods of (v0p - v0n) - (v1 - v2), over the mean of v1 - v2.
+    """
+    reference = vector(waves, "v(xdut.v1)") - vector(waves, "v(xdut.v2)")
+    replica = vector(waves, "v(xdut.v0p)") - vector(waves, "v(xdut.v0n)")
+    _, error = period_means(time, replica - reference, start, stop, period)
+    _, level = period_means(time, reference, start, stop, period)
+    if np.mean(level) <= 0:
+        raise MeasureError("v1 - v2 is not positive")
+    return float(abs(np.mean(error)) / np.mean(level) * 100)
+
+
+def below_turnon_time(time, waves, start, stop, period=CLOCK_PERIOD):
+    """Time from start that vtune spends under the turn-on of the triode devices.
+
+    It ends with the last clock period in which the mean of v0p - v0n lies under 10 % of the final
+    v1 - v2, where the replica's Gm is under 10 % of its target. The final v1 - v2 is the mean over
+    the last microsecond, because v1 - v2 itself is still rising while the bias starts. A replica that
+    is still under at the end has not turned on, and fails.
+    """
+    replica = vector(waves, "v(xdut.v0p)") - vector(waves, "v(xdut.v0n)")
+    reference = vector(waves, "v(xdut.v1)") - vector(waves, "v(xdut.v2)")
+    _, final = period_means(time, reference, stop - LAST_SPAN, stop, period)
+    if np.mean(final) <= 0:
+        raise MeasureError("v1 - v2 is not positive")
+    centres, means = period_means(time, replica, start, stop, period)
+    below = np.nonzero(means < TURNON_FRACTION * np.mean(final))[0]
+    if len(below) == 0:
         return 0.0
+    if below[-1] == len(means) - 1:
+        raise MeasureError("the replica never reaches 10 % of its target Gm")
+    return float(centres[below[-1]] + period / 2 - start)
+
+
+def settle_time(time, values, start, stop, band=SETTLE_BAND, period=CLOCK_PERIOD):
+    """Time after start at which the period-averaged value last lies outside the band around its final value.
+
+    A value that never leaves the band around its first period mean has not started, and fails.
+    """
+    centres, means = period_means(time, values, start, stop, period)
+    if np.all(np.abs(means - means[0]) <= band):
+        raise MeasureError("the value never leaves its start band")
+    final = np.mean(means[centres > stop - LAST_SPAN])
+    outside = np.nonzero(np.abs(means - final) > band)[0]
     if outside[-1] == len(means) - 1:
         raise MeasureError("the value never settles within the band before the window ends")
-    return float(centres[outside[-1]] + CLOCK_PERIOD / 2 - start)
+    return float(centres[outside[-1]] + period / 2 - start)
 
 
-def overshoot_pct(time, values, step, stop, span=1e-6, averaged=True, period_after=CLOCK_PERIOD):
+def overshoot_pct(time, values, step, stop, span=LAST_SPAN, averaged=True, period_before=CLOCK_PERIOD,
+                  period_after=CLOCK_PERIOD):
     """Overshoot of a step response, in % of the step, from clock-period means or from the samples themselves.
 
     A step of the clock frequency changes the period over which the means must be taken, so the
     means after the step use period_after.
     """
     if averaged:
-        _, before = period_means(time, values, step - span, step)
+        _, before = period_means(time, values, step - span, step, period_before)
         centres, after = period_means(time, values, step, stop, period_after)
     else:
         before = values[(time >= step - span) & (time < step)]
@@ -139,78 +272,103 @@ def overshoot_pct(time, values, step, stop, span=1e-6, averaged=True, period_aft
 
 # BENCHES
 
-def needs(items, what):
-    if not items:
-        raise MeasureError(f"no {what} given")
+def differential(waves, positive, negative):
+    return vector(waves, positive) - vector(waves, negative)
 
 
 def multitone(args, waves):
-    needs(args.tones, "tones")
+    """Cutoff against the lowest tone (0.5 MHz), passband gain at that tone, replica lock and vtune drift.
+
+    Tones, span and stop come from the deck's stimulus file, and the window is the span before stop.
+    """
+    if not args.stimulus:
+        raise MeasureError("no stimulus file given")
+    tones, span, stop = read_stimulus(args.stimulus)
     time = waves["time"]
-    start, stop = window(time, args.stop - args.span, args.stop)
-    output = waves["v(outp)"] - waves["v(outn)"]
-    source = waves["v(inp)"] - waves["v(inn)"]
-    gains = [abs(phasor(time, output, tone, start, stop)) / abs(phasor(time, source, tone, start, stop)) for tone in args.tones]
-    return [("fc_mhz", cutoff(args.tones, gains) / 1e6), ("vtune_drift_mv", drift(time, waves["v(xdut.vtune)"], stop) * 1e3)]
+    start, stop = window(time, stop - span, stop)
+    output = differential(waves, "v(outp)", "v(outn)")
+    source = differential(waves, "v(inp)", "v(inn)")
+    gains = [abs(phasor(time, output, tone, start, stop)) / abs(phasor(time, source, tone, start, stop)) for tone in tones]
+    lowest = int(np.argmin(tones))
+    return [("fc_mhz", cutoff(tones, gains) / 1e6),
+            ("passband_gain_db", 20 * math.log10(gains[lowest])),
+            ("lock_error_pct", lock_error_pct(time, waves, start, stop)),
+            ("vtune_drift_mv", drift(time, vector(waves, "v(xdut.vtune)"), stop, tones=tones) * 1e3)]
 
 
 def thd(args, waves):
-    needs(args.tones, "fundamental")
+    """THD of the differential output at the input's strongest tone, over the span that ends the run."""
+    if not args.span:
+        raise MeasureError("no span given")
     time = waves["time"]
-    start, stop = window(time, args.stop - args.span, args.stop)
-    output = waves["v(outp)"] - waves["v(outn)"]
-    return [("thd_dbc", thd_dbc(time, output, args.tones[0], start, stop)),
-            ("vtune_drift_mv", drift(time, waves["v(xdut.vtune)"], stop) * 1e3)]
+    start, stop = window(time, time[-1] - args.span, time[-1])
+    fundamental = strongest_tone(time, differential(waves, "v(inp)", "v(inn)"), start, stop)
+    output = differential(waves, "v(outp)", "v(outn)")
+    return [("thd_dbc", thd_dbc(time, output, fundamental, start, stop)),
+            ("vtune_drift_mv", drift(time, vector(waves, "v(xdut.vtune)"), stop) * 1e3)]
 
 
 def startup(args, waves):
-    time, vtune = waves["time"], waves["v(xdut.vtune)"]
-    stop = args.stop
-    window(time, args.start, stop)
-    _, error = period_means(time, waves["v(xdut.v0p)"] - waves["v(xdut.v0n)"] - waves["v(xdut.v1)"] + waves["v(xdut.v2)"], stop - 1e-6, stop)
-    _, reference = period_means(time, waves["v(xdut.v1)"] - waves["v(xdut.v2)"], stop - 1e-6, stop)
-    return [("settle_us", settle_time(time, vtune, args.start, stop) * 1e6),
-            ("lock_error_pct", abs(np.mean(error) / np.mean(reference)) * 100),
-            ("vtune_drift_mv", drift(time, vtune, stop) * 1e3)]
+    """Settling, loop error at the end, vtune drift, and time under the triode devices' turn-on."""
+    time, vtune = waves["time"], vector(waves, "v(xdut.vtune)")
+    start, stop, period = startup_window(time, waves)
+    return [("settle_us", settle_time(time, vtune, start, stop, period=period) * 1e6),
+            ("lock_error_pct", lock_error_pct(time, waves, stop - LAST_SPAN, stop, period)),
+            ("vtune_drift_mv", drift(time, vtune, stop, period=period) * 1e3),
+            ("below_turnon_us", below_turnon_time(time, waves, start, stop, period) * 1e6)]
 
 
-def clock_step(args, waves):
+def clock_step_bench(args, waves):
+    """Overshoot of vtune after the clock's step, to the end of the run."""
     time = waves["time"]
-    window(time, args.start - 1e-6, args.stop)
-    return [("step_overshoot_pct", overshoot_pct(time, waves["v(xdut.vtune)"], args.start, args.stop, period_after=args.period))]
+    step, before, after = clock_step(time, vector(waves, "v(phi1)"))
+    if step is None:
+        raise MeasureError("the clock does not step")
+    window(time, step - LAST_SPAN, time[-1])
+    overshoot = overshoot_pct(time, vector(waves, "v(xdut.vtune)"), step, time[-1], period_before=before,
+                              period_after=after)
+    return [("step_overshoot_pct", overshoot)]
+
+
+def supply(args, waves):
+    """Supply current over the last microsecond of the start-up window."""
+    time = waves["time"]
+    _, stop, period = startup_window(time, waves)
+    _, current = period_means(time, vector(waves, "i(vsup)"), stop - LAST_SPAN, stop, period)
+    return [("idd_ma", abs(float(np.mean(current))) * 1e3)]
 
 
 def common_mode(args, waves):
-    """Largest distance of a core node's common mode from vcm, over the last microsecond."""
-    needs(args.nodes, "nodes")
+    """Largest distance of a core node's common mode from vcm, over the last microsecond of the start-up window."""
+    if not args.nodes:
+        raise MeasureError("no nodes given")
     time = waves["time"]
-    start, stop = window(time, args.stop - 1e-6, args.stop)
-    _, reference = period_means(time, waves["v(vcm)"], start, stop)
+    _, stop, period = startup_window(time, waves)
+    start = stop - LAST_SPAN
+    _, reference = period_means(time, vector(waves, "v(vcm)"), start, stop, period)
     errors = []
     for name in args.nodes:
-        _, level = period_means(time, (waves[f"v({name}p)"] + waves[f"v({name}n)"]) / 2, start, stop)
+        middle = (vector(waves, f"v({name}p)") + vector(waves, f"v({name}n)")) / 2
+        _, level = period_means(time, middle, start, stop, period)
         errors.append(abs(float(np.mean(level - reference))))
     return [("node_cm_error_mv", max(errors) * 1e3)]
 
 
 def cmfb(args, waves):
-    """Common-mode overshoot of the shared core node, sample by sample, then of the replica over clock periods."""
+    """Common-mode overshoot of the shared core node, sample by sample, then of the replica over clock periods.
+
+    The step is the edge of v(step), and the response runs to the end of the run.
+    """
     time = waves["time"]
-    window(time, args.start - 1e-6, args.stop)
-    shared = (waves["v(xp)"] + waves["v(xn)"]) / 2
-    replica = (waves["v(v0p)"] + waves["v(v0n)"]) / 2
-    return [("overshoot_pct", overshoot_pct(time, shared, args.start, args.stop, averaged=False)),
-            ("overshoot_pct", overshoot_pct(time, replica, args.start, args.stop))]
+    step = edge_time(time, vector(waves, "v(step)"))
+    window(time, step - LAST_SPAN, time[-1])
+    shared = (vector(waves, "v(xp)") + vector(waves, "v(xn)")) / 2
+    replica = (vector(waves, "v(v0p)") + vector(waves, "v(v0n)")) / 2
+    return [("overshoot_pct", overshoot_pct(time, shared, step, time[-1], averaged=False)),
+            ("overshoot_pct", overshoot_pct(time, replica, step, time[-1]))]
 
 
-def supply(args, waves):
-    time = waves["time"]
-    start, stop = window(time, args.stop - args.span, args.stop)
-    _, current = period_means(time, waves["i(vsup)"], start, stop)
-    return [("idd_ma", abs(float(np.mean(current))) * 1e3)]
-
-
-BENCHES = {"multitone": multitone, "thd": thd, "startup": startup, "clock_step": clock_step, "supply": supply,
+BENCHES = {"multitone": multitone, "thd": thd, "startup": startup, "clock_step": clock_step_bench, "supply": supply,
            "common_mode": common_mode, "cmfb": cmfb}
 
 
@@ -218,16 +376,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("waves", help="wrdata file")
-    parser.add_argument("--tones", type=float, nargs="*", default=[], help="Hz")
-    parser.add_argument("--start", type=float, default=0.0, help="s")
-    parser.add_argument("--stop", type=float, required=True, help="s")
-    parser.add_argument("--span", type=float, default=1e-6, help="s")
+    parser.add_argument("--stimulus", help="file of tones, span and stop that the deck writes")
+    parser.add_argument("--span", type=float, help="window before the end of the run, s")
     parser.add_argument("--nodes", nargs="*", default=[], help="node pairs NAMEp and NAMEn")
-    parser.add_argument("--period", type=float, default=CLOCK_PERIOD, help="clock period after a clock step, s")
     args = parser.parse_args(argv)
     try:
-        figures = BENCHES[args.bench](args, read_waves(args.waves))
-    except (MeasureError, KeyError) as error:
+        waves = read_waves(args.waves)
+        if "time" not in waves:
+            raise MeasureError("no time column")
+        figures = BENCHES[args.bench](args, waves)
+    except MeasureError as error:
         print(f"measure.py: {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

@@ -11,10 +11,10 @@ vtone sig 0 sin(0 150m 1meg)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.vtune)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.vtune)
 tran 0.5n 8.5u 0 1n
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(outp) v(outn) v(xdut.vtune)
+wrdata waves.txt v(outp) v(outn) v(inp) v(inn) v(xdut.vtune)
 .endc
