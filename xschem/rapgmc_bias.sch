@@ -124,7 +124,7 @@ C {lab_pin.sym} 1220 -230 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -170 0 0 {name=l68 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1180 -200 0 0 {name=l69 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 1220 -200 0 0 {name=l70 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=M18 L=1.8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=M18 L=2.6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -630 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -570 0 0 {name=l72 sig_type=std_logic lab=vbp_cascode}
 C {lab_pin.sym} 1380 -600 0 0 {name=l73 sig_type=std_logic lab=vbp_cascode}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 3020 -30 0 0 {name=l125 sig_type=std_logic lab=vcm_bottom}
 C {lab_pin.sym} 3020 30 0 0 {name=l126 sig_type=std_logic lab=vcm_source}
 C {lab_pin.sym} 2980 0 0 0 {name=l127 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3020 0 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {input device replica at 1 uA/um, half the cells' density, which moves 35 mV of headroom from the tails to the loads} 3050 -20 0 0 0.2 0.2 {}
+T {input device replica at 0.5 uA/um, a quarter of the cells' density, which moves about 25 mV of headroom from the tails to the loads} 3050 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3020 200 0 0 {name=R3 W=1 L=45 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 0 {name=l129 sig_type=std_logic lab=vcm_source}
 C {lab_pin.sym} 3020 230 0 0 {name=l130 sig_type=std_logic lab=vss}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 3300 -170 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 0 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -30 0 0 {name=l136 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3300 30 0 0 {name=l137 sig_type=std_logic lab=vss}
-C {code_shown.sym} 3000 400 0 0 {name=s1 only_toplevel=false value=".param replica_w=20"}
+C {code_shown.sym} 3000 400 0 0 {name=s1 only_toplevel=false value=".param replica_w=40"}
 T {vcm replica width} 3000 350 0 0 0.2 0.2 {}
 T {RETURN FOR THE SWITCHED-CAPACITOR RESISTORS} 3600 -800 0 0 0.2 0.2 {}
 T {A unity-gain buffer copies vcm onto vcmr, so the switched resistors return into a stiff

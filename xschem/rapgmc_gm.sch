@@ -16,13 +16,13 @@ C {opin.sym} -400 320 0 0 {name=p9 lab=outp}
 C {opin.sym} -400 360 0 0 {name=p10 lab=outn}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=30 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {input pair, 15 um2: its 40 fF input and 48 fF output sit on the smallest node} -40 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.5 W=30 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=4 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -129,12 +129,12 @@ C {lab_pin.sym} 820 770 0 0 {name=l81 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 780 800 0 0 {name=l82 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 830 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 800 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=M22 L=1.8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=M22 L=2.6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 800 0 0 {name=l86 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1020 830 0 0 {name=l87 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1020 800 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {cascode bias, 3 uA, L set so that load and cascode keep equal margins at ss_hot and ss_cold} 960 860 0 0 0.2 0.2 {}
+T {cascode bias, 3 uA, L set for the best Gm rout at full swing at ss_hot and ss_cold} 960 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M23 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l89 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1180 800 0 0 {name=l90 sig_type=std_logic lab=vbn}
@@ -158,3 +158,14 @@ C {lab_pin.sym} 1800 800 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {About 1.4 MOhm. The slow loads carry two thirds of the CMFB current but their
 gates lag behind R1, so the loop crosses over on the fast third alone and the
 large L=2 gates stay out of its phase margin.} 1860 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R2 W=0.35 L=8 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 400 1170 0 0 {name=l108 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 400 1230 0 0 {name=l109 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 380 1200 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=R3 W=0.35 L=8 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l111 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 600 1230 0 0 {name=l112 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 580 1200 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {Gate resistors, about 8.6 kOhm. The channel of the triode devices and the tails load the
+sources, which gives Gm a lead of 2.5 degrees at 20 MHz and the biquads too little Q and delay;
+the gate resistor and the input capacitance put a pole on that zero.} 360 1260 0 0 0.2 0.2 {}
