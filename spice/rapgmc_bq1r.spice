@@ -1,4 +1,4 @@
-* rapgmc_bq1r first biquad (f0 15.56 MHz, Q 0.564 in the 10 MHz range) and the tuning replica
+* rapgmc_bq1r first biquad (f0 15.59 MHz, Q 0.564 in the 10 MHz range) and the tuning replica
 
 .subckt rapgmc_bq1r vdd vss vbn vbp vcm csw vtunec vtune v1 v2 inp inn outp outn v0p v0n
 
@@ -9,23 +9,188 @@ xgm2 vdd vss vbn vbp vcm vtunec outn outp n1p n1n rapgmc_gm
 xgm3 vdd vss vbn vbp vcm vtunec n1p n1n outp outn rapgmc_gm
 xgm4 vdd vss vbn vbp vcm vtunec outn outp outp outn rapgmc_gm
 
-* C1 BANK, 3.63 pF A SIDE IN THE 10 MHZ RANGE
-* fixed half 1.28 pF: about 1.8 pF less 300 fF of cell and wire parasitics, trimmed from the cutoff at typical
-xc1fp n1p vss sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2
-xc1fn n1n vss sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2
-xc1sp n1p b1p sky130_fd_pr__cap_mim_m3_1 W=29.7 L=29.7
-xc1sn n1n b1n sky130_fd_pr__cap_mim_m3_1 W=29.7 L=29.7
+* C1 BANK, 31 + 35 UNITS OF 53.0 FF A SIDE
+* The banks are fitted to the Bessel sections from the cells' measured admittances at the typical
+* lock, so they carry the cells' loss and phase as well as their capacitance.
 * bottom-plate switch, Ron about 35 ohm puts the zero near 2.5 GHz
+xc1fp1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp3 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp4 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp5 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp6 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp7 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp8 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp9 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp10 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp11 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp12 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp13 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp14 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp15 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp16 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp17 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp18 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp19 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp20 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp21 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp22 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp23 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp24 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp25 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp26 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp27 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp28 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp29 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp30 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fp31 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn1 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn2 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn3 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn4 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn5 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn6 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn7 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn8 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn9 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn10 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn11 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn12 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn13 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn14 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn15 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn16 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn17 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn18 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn19 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn20 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn21 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn22 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn23 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn24 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn25 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn26 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn27 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn28 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn29 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn30 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1fn31 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp1 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp2 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp3 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp4 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp5 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp6 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp7 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp8 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp9 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp10 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp11 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp12 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp13 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp14 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp15 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp16 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp17 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp18 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp19 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp20 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp21 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp22 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp23 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp24 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp25 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp26 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp27 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp28 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp29 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp30 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp31 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp32 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp33 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp34 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sp35 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn1 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn2 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn3 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn4 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn5 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn6 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn7 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn8 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn9 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn10 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn11 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn12 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn13 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn14 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn15 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn16 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn17 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn18 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn19 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn20 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn21 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn22 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn23 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn24 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn25 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn26 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn27 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn28 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn29 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn30 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn31 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn32 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn33 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn34 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+xc1sn35 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xs1p b1p csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 xs1n b1n csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 
-* C2 BANK, 1.15 pF A SIDE
-* three gm inputs and two gm outputs (455 fF) sit on this node, so the fixed half is only 48 fF
+* C2 BANK, 8 + 12 UNITS OF 51.8 FF A SIDE
+* three cell inputs and two cell outputs add about 220 fF to this node
 * switches of 4 um fingers: at ff the model refuses L=0.15 with 3.5 um fingers
-xc2fp outp vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
-xc2fn outn vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
-xc2sp outp b2p sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
-xc2sn outn b2n sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7
+xc2fp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fp5 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fp6 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fp7 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fp8 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fn5 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fn6 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fn7 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fn8 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp1 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp2 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp3 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp4 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp5 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp6 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp7 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp8 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp9 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp10 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp11 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sp12 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn1 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn2 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn3 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn4 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn5 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn6 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn7 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn8 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn9 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn10 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn11 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2sn12 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
 xs2p b2p csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
 xs2n b2n csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
 

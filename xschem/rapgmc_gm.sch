@@ -158,14 +158,14 @@ C {lab_pin.sym} 1800 800 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {About 1.4 MOhm. The slow loads carry two thirds of the CMFB current but their
 gates lag behind R1, so the loop crosses over on the fast third alone and the
 large L=2 gates stay out of its phase margin.} 1860 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R2 W=0.35 L=8 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R2 W=0.35 L=5 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 0 {name=l108 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 400 1230 0 0 {name=l109 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 380 1200 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=R3 W=0.35 L=8 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=R3 W=0.35 L=5 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l111 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 600 1230 0 0 {name=l112 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 580 1200 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {Gate resistors, about 8.6 kOhm. The channel of the triode devices and the tails load the
+T {Gate resistors, about 5.5 kOhm. The channel of the triode devices and the tails load the
 sources, which gives Gm a lead of 2.5 degrees at 20 MHz and the biquads too little Q and delay;
 the gate resistor and the input capacitance put a pole on that zero.} 360 1260 0 0 0.2 0.2 {}
