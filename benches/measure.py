@@ -339,33 +339,41 @@ def supply(args, waves):
 
 
 def common_mode(args, waves):
-    """Largest distance of a core node's common mode from vcm, over the last microsecond of the start-up window."""
+    """Largest distance of a core node's common mode from vcm, and from the replica's input common mode
+    (v1 + v2)/2, over the last microsecond of the start-up window."""
     if not args.nodes:
         raise MeasureError("no nodes given")
     time = waves["time"]
     _, stop, period = startup_window(time, waves)
     start = stop - LAST_SPAN
     _, reference = period_means(time, vector(waves, "v(vcm)"), start, stop, period)
-    errors = []
+    _, replica = period_means(time, (vector(waves, "v(xdut.v1)") + vector(waves, "v(xdut.v2)")) / 2, start, stop, period)
+    errors, replica_errors = [], []
     for name in args.nodes:
         middle = (vector(waves, f"v({name}p)") + vector(waves, f"v({name}n)")) / 2
         _, level = period_means(time, middle, start, stop, period)
         errors.append(abs(float(np.mean(level - reference))))
-    return [("node_cm_error_mv", max(errors) * 1e3)]
+        replica_errors.append(abs(float(np.mean(level - replica))))
+    return [("node_cm_error_mv", max(errors) * 1e3), ("replica_cm_error_mv", max(replica_errors) * 1e3)]
 
 
 def cmfb(args, waves):
-    """Common-mode overshoot of the shared core node, sample by sample, then of the replica over clock periods.
+    """Common-mode overshoot of each core node pair, sample by sample, then of the replica over clock periods.
 
     The step is the edge of v(step), and the response runs to the end of the run.
     """
+    if not args.nodes:
+        raise MeasureError("no nodes given")
     time = waves["time"]
     step = edge_time(time, vector(waves, "v(step)"))
     window(time, step - LAST_SPAN, time[-1])
-    shared = (vector(waves, "v(xp)") + vector(waves, "v(xn)")) / 2
+    figures = []
+    for name in args.nodes:
+        level = (vector(waves, f"v({name}p)") + vector(waves, f"v({name}n)")) / 2
+        figures.append(("overshoot_pct", overshoot_pct(time, level, step, time[-1], averaged=False)))
     replica = (vector(waves, "v(v0p)") + vector(waves, "v(v0n)")) / 2
-    return [("overshoot_pct", overshoot_pct(time, shared, step, time[-1], averaged=False)),
-            ("overshoot_pct", overshoot_pct(time, replica, step, time[-1]))]
+    figures.append(("overshoot_pct", overshoot_pct(time, replica, step, time[-1])))
+    return figures
 
 
 BENCHES = {"multitone": multitone, "thd": thd, "startup": startup, "clock_step": clock_step_bench, "supply": supply,

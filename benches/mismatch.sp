@@ -1,11 +1,9 @@
 mismatch: one sample of the loop, then its settled tuning voltage on the core for the cutoff and the output offset
-.include ../spice/rapgmc_bq1r.spice
-.include ../spice/rapgmc_bq2.spice
-.include ../spice/rapgmc_lp1.spice
+.include ../spice/rapgmc_core.spice
+.include ../spice/rapgmc_tuning.spice
 .include clock.sp
 .include slicer.sp
 
-.param vdd=1.8
 vsup vdd 0 {vdd}
 vselect select 0 dc 0
 brange range 0 v = v(vdd) * v(select)
@@ -17,13 +15,10 @@ bref vdd iref i = 20u
 rref vdd iref 10meg
 
 * IP FROM ITS BLOCKS
-* as in the top level, except that the core's tuning voltage is split off so that it can be forced
-xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
-xbq1r vdd 0 vbn vbp vcm vcore vtune csw v1 v2 inp inn n2p n2n v0p v0n rapgmc_bq1r
-xbq2 vdd 0 vbn vbp vcm vcore csw n2p n2n n4p n4n rapgmc_bq2
-xlp1 vdd 0 vbn vbp vcm vcore csw n4p n4n outp outn rapgmc_lp1
-xscr vdd 0 phi1 phi2 vcmr v0p v0n rapgmc_scr
-xdda vdd 0 vbn enb v0p v0n v1 v2 vtune rapgmc_dda
+* as in the top level, except that the core's tuning line is split off so that it can be forced
+xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw vmid rapgmc_bias
+xcore vdd 0 vbn vbp vcm csw vcore vtune v1 v2 inp inn outp outn v0p v0n rapgmc_core
+xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vmid vtune vtunec rapgmc_tuning
 vcore vcore 0 dc 0.9
 
 * DRIVER AND LOAD

@@ -27,10 +27,10 @@ rphi2 phi2s phi2 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(enable) v(phi1) v(xdut.vtune) v(xdut.v0p) v(xdut.v0n) v(xdut.v1) v(xdut.v2) vsup#branch v(vcm) v(xdut.xbq1r.n1p) v(xdut.xbq1r.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.xbq2.n3p) v(xdut.xbq2.n3n) v(xdut.n4p) v(xdut.n4n) v(outp) v(outn)
+save v(enable) v(phi1) v(xdut.vtune) v(xdut.v0p) v(xdut.v0n) v(xdut.v1) v(xdut.v2) vsup#branch v(vcm) v(xdut.xcore.xbq1r.n1p) v(xdut.xcore.xbq1r.n1n) v(xdut.xcore.n2p) v(xdut.xcore.n2n) v(xdut.xcore.xbq2.n3p) v(xdut.xcore.xbq2.n3n) v(xdut.xcore.n4p) v(xdut.xcore.n4n) v(outp) v(outn)
 tran 0.5n 13u 0 1n
 linearize
-wrdata enable.txt v(enable) v(phi1) v(xdut.vtune) v(xdut.v0p) v(xdut.v0n) v(xdut.v1) v(xdut.v2) i(vsup) v(vcm) v(xdut.xbq1r.n1p) v(xdut.xbq1r.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.xbq2.n3p) v(xdut.xbq2.n3n) v(xdut.n4p) v(xdut.n4n) v(outp) v(outn)
+wrdata enable.txt v(enable) v(phi1) v(xdut.vtune) v(xdut.v0p) v(xdut.v0n) v(xdut.v1) v(xdut.v2) i(vsup) v(vcm) v(xdut.xcore.xbq1r.n1p) v(xdut.xcore.xbq1r.n1n) v(xdut.xcore.n2p) v(xdut.xcore.n2n) v(xdut.xcore.xbq2.n3p) v(xdut.xcore.xbq2.n3n) v(xdut.xcore.n4p) v(xdut.xcore.n4n) v(outp) v(outn)
 alterparam ramp=1
 reset
 tran 0.5n 8u 0 1n

@@ -350,8 +350,12 @@ def test_common_mode_takes_the_worst_node(tmp_path, capsys, first, second):
     columns = dict(startup.columns)
     columns.update({"v(ap)": 1.0 + first + after, "v(an)": 0.8 + first + after,
                     "v(bp)": 0 * time + 0.95 + second, "v(bn)": 0 * time + 0.85 + second})
+    # the replica's inputs sit 2 mV above vcm
+    columns["v(xdut.v1)"] = columns["v(xdut.v1)"] + 2e-3
+    columns["v(xdut.v2)"] = columns["v(xdut.v2)"] + 2e-3
     path = write_waves(tmp_path / "enable.txt", columns)
-    assert run(["common_mode", path, "--nodes", "a", "b"], capsys) == (0, [("node_cm_error_mv", pytest.approx(3.0, abs=0.01))])
+    assert run(["common_mode", path, "--nodes", "a", "b"], capsys) == (0, [("node_cm_error_mv", pytest.approx(3.0, abs=0.01)),
+                                                                        ("replica_cm_error_mv", pytest.approx(5.0, abs=0.01))])
 
 
 def test_common_mode_fails_without_nodes(enable_run, capsys):
@@ -458,15 +462,27 @@ def test_thd_fails_without_a_span(tmp_path, capsys):
 
 # CMFB WAVEFORMS
 
-def test_cmfb_prints_the_shared_node_then_the_replica(tmp_path, capsys):
+def write_cmfb(path, first, second):
     time = np.arange(0, 8e-6 + STEP / 2, STEP)
     step = 0.02 * np.clip((time - 6e-6) / 1e-9, 0, 1)
-    shared = second_order_step(time, 6e-6, 1.0, 1.02, 0.5, natural=2 * math.pi * 50e6)
+    light = second_order_step(time, 6e-6, 1.0, 1.02, first, natural=2 * math.pi * 50e6)
+    heavy = second_order_step(time, 6e-6, 1.0, 1.02, second, natural=2 * math.pi * 20e6)
     replica = second_order_step(time, 6e-6, 1.0, 1.02, 0.7) + 3e-3 * np.sin(2 * math.pi * time / 20e-9)
-    path = write_waves(tmp_path / "waves.txt", {"time": time, "v(step)": step, "v(xp)": shared + 0.1, "v(xn)": shared - 0.1,
-                                                 "v(v0p)": replica + 0.1, "v(v0n)": replica - 0.1})
-    assert run(["cmfb", path], capsys) == (0, [("overshoot_pct", pytest.approx(peak_overshoot(0.5), abs=0.5)),
-                                               ("overshoot_pct", pytest.approx(peak_overshoot(0.7), abs=0.5))])
+    return write_waves(path, {"time": time, "v(step)": step, "v(ap)": light + 0.1, "v(an)": light - 0.1,
+                              "v(bp)": heavy + 0.1, "v(bn)": heavy - 0.1, "v(v0p)": replica + 0.1, "v(v0n)": replica - 0.1})
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.3), (0.3, 0.5)])
+def test_cmfb_prints_each_node_in_order_then_the_replica(tmp_path, capsys, first, second):
+    path = write_cmfb(tmp_path / "waves.txt", first, second)
+    assert run(["cmfb", path, "--nodes", "a", "b"], capsys) == (0, [
+        ("overshoot_pct", pytest.approx(peak_overshoot(first), abs=0.5)),
+        ("overshoot_pct", pytest.approx(peak_overshoot(second), abs=0.5)),
+        ("overshoot_pct", pytest.approx(peak_overshoot(0.7), abs=0.5))])
+
+
+def test_cmfb_fails_without_nodes(tmp_path, capsys):
+    assert run(["cmfb", write_cmfb(tmp_path / "waves.txt", 0.5, 0.3)], capsys)[0] == 1
 
 
 # BAD INPUTS
