@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rapgmc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test measure-test review
+.PHONY: all netlist typical test measure-test review layout
 all: netlist typical
 
 netlist: $(NETLISTS)
@@ -42,6 +42,19 @@ review: netlist
 	  $(SIM) thd multitone_low --corner ff_cold --at incm=0.005 --out build/signoff/review; \
 	  $(SIM) thd multitone_low --corner ff_cold --at incm=-0.005 --out build/signoff/review; \
 	  } | $(RECORD) > doc/runs/input_common_mode.txt
+
+# LAYOUT
+# Magic's generators draw the parts of the first biquad into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := rapgmc_c1 rapgmc_c2 rapgmc_triode
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rapgmc_bq1r.tcl </dev/null >build/layout/magic.log 2>&1
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -s build/layout/$$cell.mag || { echo "magic wrote no $$cell.mag" >&2; exit 1; }; \
+	done
 
 # CI
 measure-test:
