@@ -371,7 +371,9 @@ C {lab_pin.sym} 5520 -200 0 0 {name=l199 sig_type=std_logic lab=vss}
 T {V1 AND V2} 2800 600 0 0 0.2 0.2 {}
 T {The string hangs on vmid, the shorted outputs of a transconductor with its inputs
 on vcm, so that the replica's inputs sit at the common mode that the cells' own
-CMFB gives the core nodes. 2 uA keeps the source and sink mismatch under 0.1 mV there.} 2800 640 0 0 0.2 0.2 {}
+CMFB gives the core nodes. Any difference between source and sink current shifts
+the string's midpoint from vmid by half its drop across R4, so the sink copies the
+source through a PMOS twin and an NMOS mirror.} 2800 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 800 0 0 {name=M50 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 770 0 0 {name=l200 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 830 0 0 {name=l201 sig_type=std_logic lab=v1}
@@ -390,6 +392,18 @@ C {lab_pin.sym} 3000 1200 0 0 {name=l209 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1400 0 0 {name=M51 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 0 {name=l210 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 3020 1430 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 1400 0 0 {name=l212 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2980 1400 0 0 {name=l212 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 3020 1400 0 0 {name=l213 sig_type=std_logic lab=vss}
-T {2 uA from vbn} 3050 1380 0 0 0.2 0.2 {}
+T {2 uA, mirrored from a copy of M50 so that source and sink agree} 3050 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 800 0 0 {name=M52 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 770 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 830 0 0 {name=l215 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 3380 800 0 0 {name=l216 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 3420 800 0 0 {name=l217 sig_type=std_logic lab=vdd}
+T {twin of M50} 3450 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1400 0 0 {name=M53 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 1370 0 0 {name=l218 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 3420 1430 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3380 1400 0 0 {name=l220 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 3420 1400 0 0 {name=l221 sig_type=std_logic lab=vss}
+T {sink diode, beside M51} 3450 1380 0 0 0.2 0.2 {}
