@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rapgmc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test measure-test review layout
+.PHONY: all netlist typical test measure-test review layout crossings
 all: netlist typical
 
 netlist: $(NETLISTS)
@@ -42,6 +42,19 @@ review: netlist
 	  $(SIM) thd multitone_low --corner ff_cold --at incm=0.005 --out build/signoff/review; \
 	  $(SIM) thd multitone_low --corner ff_cold --at incm=-0.005 --out build/signoff/review; \
 	  } | $(RECORD) > doc/runs/input_common_mode.txt
+
+# CROSSINGS
+# each block's shortest bench once at the crossings of benches/crossings.toml; make -j4 crossings runs them side by side
+CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives
+CROSSING_BENCHES := scr_cal tuning_range dda_updown bias_op loop_ac core_ac cmfb multitone_low multitone_high
+
+crossings: $(CROSSING_CORNERS:%=doc/runs/crossing_%.txt)
+
+doc/runs/crossing_%.txt: netlist
+	@mkdir -p $(@D)
+	{ echo "# written by make crossings from the schematic netlists"; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/signoff/crossings_$*; \
+	} | $(RECORD) > $@
 
 # LAYOUT
 # Magic's generators draw the parts of the first biquad into build/layout
