@@ -41,3 +41,14 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Second cut.** The pairs now take v1 against v0p and v2 against v0n. Each sits at zero input at lock, so the tail ratio only scales Gm and the pairs need no degeneration. A folded-cascode first stage with large fold sources (980 um2) and a PMOS common-source second stage hold balance within 0.11 mV from 0.3 V to VDD - 0.3 V at every corner, with the hold capacitor from vtune to the output-side fold node (10 pF in that cut, 5 pF now, see the loop bandwidth note). Offset is 0.59 mV sigma (`dda_updown`, 30 seeds at tt).
 - **Threshold of long PMOS devices.** pfet_01v8 near 1.06 V of threshold at long L left no headroom for a standard-threshold cascode and output stage at ss_cold. Those devices are lvt; the fold sources stay standard-threshold, whose mismatch is about half that of lvt.
 - **Start-up of the bias lines.** The fold-source gate line carries about 16 pF of gate and charged from a few uA, so the tails collapsed the fold node and vtune jumped to the rail when it recovered. A header switch now holds the PMOS bias lines at vss while disabled, so they charge quickly at enable, and the output mirror's gate is pulled to vss while disabled, which removed a kick of vtune to 0.7 V.
+
+## Second cut of the transconductor and the core
+
+- **Cell capacitance on the smallest node.** In the first cut bq1's C2 node carried about 455 fF of cell capacitance against 48 fF of fixed MIM in the 20 MHz range, so the 20 MHz cutoff followed the transistor corner while the loop tracked the MIM (18.5 MHz in `multitone_high` with ss transistors and low passives). The CMFB sense devices (W=8 L=2, about 45 fF of each output's 104 fF) and the W=60 input pair (74 fF of input) were the largest parts. The sense devices are W=4 L=1 (same W/L, so the same CMFB gain) and the input pair W=30, which gives 40 fF in and 50 fF out a side (AC run of one cell at the tt lock) and about 220 fF of cells on that node.
+- **Phase lead of Gm.** With the cell lighter, a fit of the banks to the Bessel sections still left 6.5 % of group-delay variation and 2 dB too little stopband in the 20 MHz range. The cause is a lead of Gm of 2.5 degrees at 20 MHz (two-port run of one cell at the tt lock): the triode devices' channel, the tails and the pair's Cgs load the source nodes, which puts a zero near 370 MHz into Gm, and forcing Gm real in a linear model of the core moved the cutoff by 13 %. A 5.5 kOhm res_high_po in series with each gate puts a pole on that zero with the input capacitance. The remaining phase is +0.07 degrees at tt and about +-1 degree at 20 MHz over the corners, because the resistor and the source-node capacitance follow different corners. An 8.6 kOhm resistor cancelled the lead best at tt but left ss_cold at 22.1 MHz in the 20 MHz range (`core_ac`), so the resistor is 5.5 kOhm.
+- **Banks from two global trims.** The first cut scaled all banks by two factors from the cutoff at typical, which left the biquads' Q 5 % to 15 % under the prototype. Each bank is now fitted, section by section, to the Bessel poles in a linear model of the core built from the cell's measured two-port admittances at the typical lock (so the cells' loss, phase and capacitance are all in it), and then written as whole MIM units, one unit size for each array, with every node's rounding error under 0.3 %. The model's cutoff agreed with `core_ac` within 1 %. An earlier fit took the admittances at vtune = 1.04 V while the core held at 1.007 V, and the core came out 9 % slow, which is why the fit now takes the loop's own hold point.
+- **Cascode headroom.** At 1.62 V the fixed loads and their cascodes share about 0.5 V above the output's positive peak. With the cascode-bias diode at twelve times the cascodes' density the loads took too much of it, and at ss_hot the cascodes went into triode. Shortening the diode (L=3 to L=1.8) moved the problem to the loads at ss_cold, and Gm rout at full swing fell to 40 there. The diode is L=2.6 and vcm is set from an input-device copy at a quarter of the cells' density, which lowers it by about 25 mV and moves that headroom from the tails (which keep 33 mV above Vdsat at the negative input peak at ff_cold) to the loads. Gm rout at +-75 mV a side is then 55 at ss_hot, 63 at ss_cold, 79 at ff_cold and 81 at tt (one-cell run at each corner's lock).
+- **Replica and core at different common modes.** Two cells sharing a node settle +1.6 mV from vcm at ss_cold, -1.1 mV at ss_hot and +2.6 mV at ff_cold (one-node run), while the replica's inputs sat on vcm exactly, and at 0.4 % to 0.8 % of Gm per mV that moved the core 1 % to 2 % from the replica. A transconductor with its inputs on vcm and its outputs shorted (`xref` in `rapgmc_tuning`) settles where the core nodes settle, and the v1/v2 string now hangs on its outputs (`vmid`).
+- **Midpoint of the v1/v2 string.** The first cut of that string took its source from the pref line and its sink from vbn. The two currents came out 2.29 uA and 1.70 uA, so the string's midpoint sat 8.5 mV above vmid, and `startup` at tt read the replica's inputs 11.8 mV from the core nodes. The sink is now mirrored from a twin of the source, the currents agree within 1 % and the midpoint sits 0.26 mV from vmid (operating point of the core with the loop held, tt).
+- **Tuning ceiling.** With the triode devices at W=6 the replica reached 1.08 times its target at ss_hot with vtune at VDD - 0.2 V. They are W=7 (1.24 in a one-cell sweep against the corner's own target), which raises S at ff_cold from 4.6 to 5.4 per V.
+- **Wire loads inside the drawn cell.** The transconductor leaf carried 3 fF and 1 fF ideal capacitors on internal nodes, which LVS would refuse once the cell is drawn. They are gone: they were a few fF against hundreds of fF of device capacitance on the same nodes. The estimates of the lines that cross the filter now sit at the SPICE levels (`rapgmc_core`, `rapgmc_tuning`), and the drawn block's own nodes get their wiring from the extraction.
