@@ -14,9 +14,9 @@ rref vdd iref 10meg
 * IP FROM ITS BLOCKS
 * as in the top level, except that the core's vcm pin is stepped; the bias, the common-mode reference
 * cell and the switched resistors' return stay on the unstepped vcm
-xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw vmid rapgmc_bias
+xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 xcore vdd 0 vbn vbp vcmcore csw vtunec vtune v1 v2 inp inn outp outn v0p v0n rapgmc_core
-xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vmid vtune vtunec rapgmc_tuning
+xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune vtunec rapgmc_tuning
 
 * REFERENCE STEP
 vstep vcmcore vcm pwl(0 0 {tstep} 0 {tstep+1n} 20m)

@@ -10,9 +10,9 @@ brange range 0 v = v(vdd) * v(select)
 bref vdd iref i = 20u
 rref vdd iref 10meg
 
-xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw vmid rapgmc_bias
+xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 xcore vdd 0 vbn vbp vcm csw vtunec vtune v1 v2 inp inn outp outn v0p v0n rapgmc_core
-xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vmid vtune vtunec rapgmc_tuning
+xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune vtunec rapgmc_tuning
 
 * HELD LOOP
 * with both phases low the switched capacitors are open, and the replica works into its cycle-mean

@@ -16,9 +16,9 @@ rref vdd iref 10meg
 
 * IP FROM ITS BLOCKS
 * as in the top level, except that the core's tuning line is split off so that it can be forced
-xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw vmid rapgmc_bias
+xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 xcore vdd 0 vbn vbp vcm csw vcore vtune v1 v2 inp inn outp outn v0p v0n rapgmc_core
-xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vmid vtune vtunec rapgmc_tuning
+xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune vtunec rapgmc_tuning
 vcore vcore 0 dc 0.9
 
 * DRIVER AND LOAD

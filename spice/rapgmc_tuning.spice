@@ -1,14 +1,9 @@
-* rapgmc_tuning master loop: switched-capacitor resistors, loop amplifier, common-mode reference and core tuning line
+* rapgmc_tuning master loop: switched-capacitor resistors, loop amplifier and core tuning line
 
-.subckt rapgmc_tuning vdd vss vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vmid vtune vtunec
+.subckt rapgmc_tuning vdd vss vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune vtunec
 
 xscr vdd vss phi1 phi2 vcmr v0p v0n rapgmc_scr
 xdda vdd vss vbn enb v0p v0n v1 v2 vtune rapgmc_dda
-
-* COMMON-MODE REFERENCE
-* a transconductor with its inputs on vcm and its outputs shorted settles where every core node
-* settles, and the v1/v2 string hangs on that level, so the replica's inputs follow the core
-xref vdd vss vbn vbp vcm vtunec vcm vcm vmid vmid rapgmc_gm
 
 * CORE TUNING LINE
 * the replica's switched loads kick vtune at 50 MHz; 20 kOhm and 2 pF (4 MHz) keep that off the core,
@@ -18,6 +13,5 @@ xctune vtunec vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * WIRE LOADS
 cwtune vtune vss 20f
-cwmid vmid vss 20f
 
 .ends

@@ -17,7 +17,6 @@ C {opin.sym} -400 -240 0 0 {name=p10 lab=v1}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=v2}
 C {opin.sym} -400 -160 0 0 {name=p12 lab=enb}
 C {opin.sym} -400 -120 0 0 {name=p13 lab=csw}
-C {iopin.sym} -400 -80 0 0 {name=p14 lab=vmid}
 T {REFERENCE LINES} -200 -800 0 0 0.2 0.2 {}
 T {The iref line stays biased while disabled, so every
 line below starts from a settled reference at enable.} -200 -760 0 0 0.2 0.2 {}
@@ -196,24 +195,24 @@ C {lab_pin.sym} 2020 570 0 0 {name=l111 sig_type=std_logic lab=replica_precharge
 C {lab_pin.sym} 2020 630 0 0 {name=l112 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 1980 600 0 0 {name=l113 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2020 600 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {COMMON-MODE REFERENCE} 2800 -800 0 0 0.2 0.2 {}
+T {COMMON-MODE REFERENCE, V1 AND V2} 2800 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=M28 L=4 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 0 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 -570 0 0 {name=l116 sig_type=std_logic lab=vcm_top}
+C {lab_pin.sym} 3020 -570 0 0 {name=l116 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 2980 -600 0 0 {name=l117 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 3020 -600 0 0 {name=l118 sig_type=std_logic lab=vdd}
 T {20 uA from pref, not from vbp, because the vbp trim needs vcm first} 3050 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3020 -400 0 0 {name=R1 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 3020 -430 0 0 {name=l119 sig_type=std_logic lab=vcm_top}
+C {lab_pin.sym} 3020 -430 0 0 {name=l119 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 3020 -370 0 0 {name=l120 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3000 -400 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {60 mV at 20 uA sets the replica device's VDS} 3050 -420 0 0 0.2 0.2 {}
+T {60 mV at 20 uA, so that the chord error stays small} 3050 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3020 -200 0 0 {name=R2 W=1 L=7.6 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l122 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 3020 -170 0 0 {name=l123 sig_type=std_logic lab=vcm_bottom}
+C {lab_pin.sym} 3020 -170 0 0 {name=l123 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 3000 -200 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M29 L=0.5 W=\{replica_w\} nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l125 sig_type=std_logic lab=vcm_bottom}
+C {lab_pin.sym} 3020 -30 0 0 {name=l125 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 3020 30 0 0 {name=l126 sig_type=std_logic lab=vcm_source}
 C {lab_pin.sym} 2980 0 0 0 {name=l127 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3020 0 0 0 {name=l128 sig_type=std_logic lab=vss}
@@ -368,42 +367,3 @@ C {lab_pin.sym} 5520 -230 0 0 {name=l196 sig_type=std_logic lab=csw}
 C {lab_pin.sym} 5520 -170 0 0 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5480 -200 0 0 {name=l198 sig_type=std_logic lab=range}
 C {lab_pin.sym} 5520 -200 0 0 {name=l199 sig_type=std_logic lab=vss}
-T {V1 AND V2} 2800 600 0 0 0.2 0.2 {}
-T {The string hangs on vmid, the shorted outputs of a transconductor with its inputs
-on vcm, so that the replica's inputs sit at the common mode that the cells' own
-CMFB gives the core nodes. Any difference between source and sink current shifts
-the string's midpoint from vmid by half its drop across R4, so the sink copies the
-source through a PMOS twin and an NMOS mirror.} 2800 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 800 0 0 {name=M50 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 770 0 0 {name=l200 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 830 0 0 {name=l201 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 2980 800 0 0 {name=l202 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 3020 800 0 0 {name=l203 sig_type=std_logic lab=vdd}
-T {2 uA from pref} 3050 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3020 1000 0 0 {name=R4 W=0.35 L=28 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 3020 970 0 0 {name=l204 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 3020 1030 0 0 {name=l205 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 3000 1000 0 0 {name=l206 sig_type=std_logic lab=vss}
-T {60 mV at 2 uA, so that the chord error stays small} 3050 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3020 1200 0 0 {name=R5 W=0.35 L=28 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 3020 1170 0 0 {name=l207 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 3020 1230 0 0 {name=l208 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 3000 1200 0 0 {name=l209 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1400 0 0 {name=M51 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1370 0 0 {name=l210 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 3020 1430 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 1400 0 0 {name=l212 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 3020 1400 0 0 {name=l213 sig_type=std_logic lab=vss}
-T {2 uA, mirrored from a copy of M50 so that source and sink agree} 3050 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 800 0 0 {name=M52 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 770 0 0 {name=l214 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3420 830 0 0 {name=l215 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 3380 800 0 0 {name=l216 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 3420 800 0 0 {name=l217 sig_type=std_logic lab=vdd}
-T {twin of M50} 3450 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 1400 0 0 {name=M53 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 1370 0 0 {name=l218 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 3420 1430 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3380 1400 0 0 {name=l220 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 3420 1400 0 0 {name=l221 sig_type=std_logic lab=vss}
-T {sink diode, beside M51} 3450 1380 0 0 0.2 0.2 {}
