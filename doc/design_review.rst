@@ -174,3 +174,118 @@ showed.
      - low
      - The budget applies to the core's gates, which the RC keeps within it; only the replica sees the spike.
      - A ripple row on the core's tuning line is still to be added.
+
+Review of the first cut
+-----------------------
+
+The first cut met every locked transistor row at the four corners on the schematic. A review that read its
+netlists, reran its benches and ran checks of its own at typical found the cases below. Figures in the second
+column are from the first cut; the fix column says what the design does now and names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - FR1
+     - The replica's inputs sat on vcm while the core nodes sat -2.05 mV (ss_cold) to +1.07 mV (ff_cold) from
+       it, so the core's Gm sat 1 % to 2 % off the replica's, which the loop cannot see.
+     - medium
+     - Tried and removed: a common-mode reference cell for the v1/v2 string cancelled the systematic difference
+       but added 3.4 mV sigma of its own (20 seeds) and took the cutoff sigma to 2.8 % (6 samples). The replica's
+       inputs sit on vcm, and the difference is held at 2 mV. Cause and next step in the design notes.
+     - ``startup`` (row ``replica_common_mode``, last microsecond before the clock step, every corner);
+       ``multitone_low`` and ``multitone_high`` at ff_cold.
+   * - FR2
+     - Biquad Q 5 % to 15 % under the prototype, group delay drooping ten times the prototype's 0.4 % and the
+       stopband 1.5 dB to 4 dB short at two and three times the cutoff.
+     - high
+     - The cause was mostly a 2.5 degree lead of Gm at 20 MHz from the source nodes, cancelled by 5.5 kOhm gate
+       resistors, and banks set by two global trims, now fitted section by section from the cell's measured
+       admittances. ``core_ac`` at tt: 0.50 % and 0.94 % of delay variation, -14.06 dB and -14.21 dB at twice
+       the cutoff (prototype -14.02 dB).
+     - ``core_ac`` at every corner (rows ``core_delay_low``, ``core_delay_high`` at 2 %, ``core_stopband_low``,
+       ``core_stopband_high`` at -13 dB).
+   * - FR3
+     - ``loop_ac`` took one Rs at every corner, hung the core's gates on vtune without the tuning-line RC, left out
+       the sampled pole and the half-cycle delay, and read only the first crossing; ff_cold lands near 61 degrees.
+     - high
+     - See the loop's entries below.
+     - ``loop_ac`` (row ``loop_margin``).
+   * - FR4
+     - 4.78 us of the 5 us start-up after a supply ramp at ss_hot, before extraction.
+     - high
+     - See the loop's entries below.
+     - ``startup`` from both start states at every corner.
+   * - FR5
+     - At ss_hot the core's load cascode had 5 mV above Vdsat and the replica's was in triode; Gm rout fell to
+       about 55 at +-75 mV, and the row read it only at rest.
+     - medium
+     - Cascode-bias diode of L=2.6 (was L=3 at twelve times the cascodes' density) and vcm about 25 mV lower. Gm
+       rout at +-75 mV a side is 55 at ss_hot, 63 at ss_cold, 79 at ff_cold and 81 at tt (one-cell runs).
+     - ``tuning_range`` (row ``gm_output_resistance``) at full swing, every corner.
+   * - FR6
+     - With enable low and the clock running the IP drew 117 uA, vcm fell to 52 mV and the outputs floated.
+     - medium
+     - See the loop's entries below.
+     - Row on the disabled supply current at tt from a transient.
+   * - FR7
+     - Seven of eleven one-line slips of ``benches/measure.py`` passed its tests; ``settle_time`` returned 0 for a
+       loop that never starts.
+     - high
+     - Every bench function has a file-level test with a known answer; 40 of 41 planted slips are caught (the
+       cmfb step taken at half swing moves the overshoot by less than the tests can see, listed). A loop that never
+       leaves its start band fails; ``startup`` prints the time the replica stays under 10 % of its target and
+       has a drift row.
+     - ``tests/test_measure.py``; row ``startup_drift``.
+   * - FR8
+     - The cutoff was taken against the 1 MHz tone (0.5 % high) and the window showed no lock.
+     - medium
+     - The reference is a 0.5 MHz tone, whose whole periods fit the 2 us window, within 0.1 % of DC for the
+       prototype; the window prints the replica's lock error and the passband gain. The stimulus is held once, in
+       the deck.
+     - ``multitone_low``, ``multitone_high`` (rows ``window_lock``, ``window_lock_high``).
+   * - FR9
+     - The planted fault reran an 8.5 us whole-IP transient at four corners.
+     - low
+     - The range-switch fault sits in bq2's C3 bank (schematic, so that the drawn block's extraction cannot hide
+       it) and is caught by the core AC bench.
+     - ``tests/faults/c3_switch_on_vdd.patch`` against row ``core_fc_high``.
+   * - FR10
+     - ``mismatch`` rebuilt the top level, ``cmfb`` copied bq1's C2 bank and the tuning-line RC, ``loop_ac`` hung
+       the core gates by hand, so none would see the drawn block's extraction.
+     - high
+     - The core (``rapgmc_core``) and the loop (``rapgmc_tuning``, with the tuning-line RC) are subcircuits of their
+       own; ``rapgmc`` is the bias, the core and the loop, and every bench instantiates these. ``cmfb`` steps the
+       core's own vcm pin in the 20 MHz range and reads bq1's C2 and C1 nodes and the replica.
+     - ``mismatch``, ``cmfb``, ``core_ac``, ``loop_ac``.
+   * - FR11
+     - ``chord_error`` missed at the ff 85 C 1.62 V crossing unlisted, the ``tuning_ceiling`` line quoted a stale S,
+       the ripple line quoted unrecorded runs, and the ceiling was read at VDD - 0.2 V.
+     - medium
+     - Triode devices of W=7 reach 1.24 times the target at ss_hot in a one-cell sweep; the ceiling row and the
+       pending list are rewritten with the loop's entries below.
+     - ``tuning_range`` at every corner and crossing.
+   * - FR12
+     - From vdd to the output common mode the core peaked near 0 dB between 4 MHz and 7 MHz.
+     - medium
+     - See the loop's entries below.
+     - AC run from vdd to the output common mode at every corner, with a row on its peak.
+   * - FR13
+     - vtune, vtunec, vcm, vbn and vbp crossed the filter with no wire estimate, and the plain NMOS tree and the
+       20 pF grounded hold capacitor were departed from without a stated reason.
+     - low
+     - 40 fF estimates on the lines in ``rapgmc_core`` and 20 fF on vtune in ``rapgmc_tuning``; the departures are
+       stated in ``README.md``.
+     - Every whole-IP bench.
+   * - FR14
+     - bq1's C2 node carried about 455 fF of cell capacitance against 50 fF of fixed MIM in the 20 MHz range, so the
+       20 MHz cutoff followed the transistors (18.5 MHz at ss with low passives).
+     - high
+     - Lighter cells (40 fF in, 50 fF out a side): about 220 fF of cells on that node against 415 fF of MIM. The
+       MIM still moves 16 % against the cells at the crossings.
+     - ``make crossings`` (``doc/runs/``).
