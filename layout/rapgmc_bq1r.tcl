@@ -1,18 +1,47 @@
-# SIZES
-set unit 5.0                    ;# MIM unit side, um
-set c1_fixed 28                 ;# units a side
-set c1_switched 33
-set c1_columns 11
+# BANK SIZES
+set c1_unit 5.0                 ;# MIM unit side, um
+set c1_fixed 31                 ;# units a side
+set c1_switched 35
+set c1_columns 12
 set c1_switch_width 20.0        ;# total, two fingers
-set c2_fixed 5
-set c2_switched 11
-set c2_columns 11
+set c2_unit 4.94
+set c2_fixed 8
+set c2_switched 12
+set c2_columns 10
 set c2_switch_width 8.0
 set switch_length 0.15
 set plate_space 1.2             ;# between plates of different nets (capm.2b, capm.11)
 set contact_free 1.6            ;# plate strip left free of the MIM contact
-set triode_width 6.0
+
+# TRANSCONDUCTOR SIZES
+# finger widths; a pair half is half of the schematic device
+set pair_length 0.5
+set pair_finger 7.5             ;# two fingers a half
+set tail_length 4.0
+set tail_finger 15.0            ;# two fingers a half
+set triode_width 7.0
 set triode_length 2.0
+set load_length 4.0
+set load_finger 21.0            ;# two fingers a half
+set cascode_length 0.5
+set cascode_finger 8.0
+set cascode_fingers 5
+set cmfb_length 2.0
+set cmfb_finger 4.0
+set cmfb_cascode_length 0.5
+set sense_length 1.0
+set sense_finger 4.0
+set sense_tail_length 4.0
+set sense_tail_finger 6.0       ;# two fingers
+set bias_length 2.6
+set bias_finger 1.0
+set sink_length 4.0
+set sink_finger 3.0
+set lag_segments 60
+set lag_segment 25.0            ;# series segments of the lag resistor, um each
+set gate_resistor 5.0
+set resistor_width 0.35
+set gm_width 52.0
 
 # HELPERS
 proc grid {value} {
@@ -244,8 +273,9 @@ proc switch_wiring {cx cy width} {
 # active columns, and the turned copies. Top plates run on metal5 strips, plus
 # above the row centre to the west bus, minus below it to the east bus.
 # Switched rows leave on metal4 through the gap beside them.
-proc bank {cell fixed switched columns switch_width top_p top_n bottom_p bottom_n} {
-    global shape centre plate_space
+proc bank {cell side fixed switched columns switch_width top_p top_n bottom_p bottom_n} {
+    global shape centre plate_space unit
+    set unit $side
     new_cell $cell
     lassign [bank_plan $fixed $switched $columns] kinds slots
     set extent [mim xprobe 0 0 0]
@@ -388,6 +418,7 @@ proc triode_pair {} {
     set cy [expr {($y1 + $y2) / 2.0}]
     set gate [expr {$triode_length / 2.0}]
     set half [expr {$triode_width / 2.0}]
+    global triode
 
     # drains
     pin sp metal1 [expr {$cx - $gate - 0.236}] [expr {$cy - 1.0}] \
@@ -418,7 +449,429 @@ proc triode_pair {} {
         [expr {$wx1 + 4.0}] [expr {$wy2 + 0.115}]
     rect viali [expr {$wx1 + 1.2}] [expr {$wy2 - 0.085}] \
         [expr {$wx1 + 3.8}] [expr {$wy2 + 0.085}]
+
+    # via points for the parent: drains, gate bar and ring, and the outline
+    array set triode [list \
+        sp [list [expr {$cx - $gate - 0.145}] $cy] \
+        sn [list [expr {$cx + $pitch + $gate + 0.145}] $cy] \
+        vtune [list [expr {$cx + $pitch / 2.0}] [expr {$gy + 0.19}]] \
+        vdd [list [expr {$wx1 + 3.6}] $wy2] \
+        outline [list [expr {$wx1 - 0.4}] [expr {$y1 - $margin - 0.43}] \
+            [expr {$x2 + $pitch + $margin + 0.43}] [expr {$wy2 + 0.4}]]]
     save rapgmc_triode
+}
+
+# TRANSCONDUCTOR
+# Devices stand in rows with their gates contacted on the north side only, so
+# every source and drain strip drops south on metal1 to a metal2 track in the
+# channel below its row, and every gate rises to a track in the channel above.
+# Metal3 lanes join the channels; the lanes of the ports run down over the lag
+# resistor, where the level above crosses them with metal4 buses.
+
+# metal2 pads are as tall as a track, so pads on a track leave no notch
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal1 pad up to metal3, the via2 half a micron north or south of the via1
+proc riser {x y {direction north}} {
+    set step [expr {$direction eq "north" ? 0.5 : -0.5}]
+    via1 $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {min($y, $y + $step) - 0.2}] [expr {$x + 0.2}] \
+        [expr {max($y, $y + $step) + 0.2}]
+    via2 $x [expr {$y + $step}]
+    return [expr {$y + $step}]
+}
+
+# tap ring of width 0.41 with its contacts, local interconnect and metal1
+proc ring {diff contact x1 y1 x2 y2} {
+    set w 0.41
+    set sides [list [list $x1 $y1 $x2 [expr {$y1 + $w}]] \
+        [list $x1 [expr {$y2 - $w}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $w}] $y2] \
+        [list [expr {$x2 - $w}] $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign $side a b c d
+        rect $diff $a $b $c $d
+        rect locali [expr {$a + 0.03}] [expr {$b + 0.03}] [expr {$c - 0.03}] [expr {$d - 0.03}]
+        rect $contact [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+        rect viali [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+        rect metal1 $a $b $c $d
+    }
+}
+
+# tap strip across a channel, joined to the ring by its diffusion and local
+# interconnect; it has no metal1, so the channel's metal1 risers cross it
+proc tap_strip {diff contact x1 x2 y} {
+    rect $diff $x1 $y $x2 [expr {$y + 0.41}]
+    rect locali $x1 [expr {$y + 0.03}] $x2 [expr {$y + 0.38}]
+    rect $contact [expr {$x1 + 0.5}] [expr {$y + 0.12}] [expr {$x2 - 0.5}] [expr {$y + 0.29}]
+}
+
+# MOSFET
+# x y is the lower-left corner of the diffusion
+proc mos {name kind length finger fingers x y} {
+    set type [dict get {n nfet_01v8 p pfet_01v8 pl pfet_01v8_lvt} $kind]
+    set well [expr {$kind ne "n"}]
+    set dx [expr {$well ? 0.18 : 0.0}]
+    set dy [expr {$well ? 0.31 : 0.13}]
+    device $name [expr {$x - $dx}] [expr {$y - $dy}] sky130_fd_pr__$type \
+        w $finger l $length nf $fingers m 1 guard 0 full_metal 1 topc 1 botc 0
+}
+
+proc device_width {length fingers} {
+    return [expr {$fingers * ($length + 0.29) + 0.29}]
+}
+
+# A row entry: name, kind, length, finger width, fingers, the nets of the
+# source and drain strips from the west, and the gate net. A gate that carries
+# the net of its west strip is tied to it in place (dummies and diodes).
+proc place_row {entries y {x0 ""} {gap 0.5}} {
+    global gm_width placed
+    set total [expr {-$gap}]
+    foreach entry $entries {
+        lassign $entry name kind length finger fingers
+        set total [expr {$total + [device_width $length $fingers] + $gap}]
+    }
+    set x [expr {$x0 eq "" ? ($gm_width - $total) / 2.0 : $x0}]
+    foreach entry $entries {
+        lassign $entry name kind length finger fingers nets gate
+        if {[llength $nets] != $fingers + 1} {error "$name: [llength $nets] strip nets for $fingers fingers"}
+        mos $name $kind $length $finger $fingers $x $y
+        lappend placed [list $name $x $y $length $finger $fingers $nets $gate]
+        set x [expr {$x + [device_width $length $fingers] + $gap}]
+    }
+    return $x
+}
+
+# CHANNELS
+proc channel {name y nets} {
+    global track channel_top
+    set t [expr {$y + 0.55}]
+    foreach net $nets {
+        set track($name,$net) $t
+        set t [expr {$t + 0.8}]
+    }
+    set channel_top($name) [expr {$t - 0.8 + 0.55}]
+    return $channel_top($name)
+}
+
+# the tap strip of a channel lies under its top track, clear of the next row
+proc strip_y {name} {
+    global channel_top
+    return [expr {$channel_top($name) - 0.8}]
+}
+
+proc track_y {name net} {
+    global track
+    if {![info exists track($name,$net)]} {error "no $net track in channel $name"}
+    return $track($name,$net)
+}
+
+# a via1 onto a track, kept for the track's extent
+proc land {name net x} {
+    global reach
+    via1 $x [track_y $name $net]
+    lappend reach($name,$net) $x
+}
+
+# a metal3 lane with a via2 onto each named track; extra holds further lane ends
+proc lane {net x channels {extra {}}} {
+    global reach
+    set ys $extra
+    foreach name $channels {
+        set y [track_y $name $net]
+        via2 $x $y
+        lappend reach($name,$net) $x
+        lappend ys $y
+    }
+    rect metal3 [expr {$x - 0.22}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \
+        [expr {$x + 0.22}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}]
+}
+
+# strips down to the channel below, gates up to the channel above
+proc hook_rows {below above} {
+    global placed
+    foreach entry $placed {
+        lassign $entry name x y length finger fingers nets gate
+        set pitch [expr {$length + 0.29}]
+        set index 0
+        foreach net $nets {
+            set sx [expr {$x + 0.145 + $index * $pitch}]
+            set ty [track_y $below $net]
+            rect metal1 [expr {$sx - 0.115}] [expr {$ty - 0.19}] [expr {$sx + 0.115}] [expr {$y + 0.2}]
+            land $below $net $sx
+            incr index
+        }
+        set bar [list [expr {$x + 0.31}] [expr {$y + $finger + 0.16}] \
+            [expr {$x + $fingers * $pitch - 0.02}] [expr {$y + $finger + 0.44}]]
+        rect metal1 {*}$bar
+        if {$gate eq [lindex $nets 0]} {
+            rect metal1 [expr {$x + 0.03}] [expr {$y + $finger - 0.2}] \
+                [expr {$x + 0.31 + 0.2}] [lindex $bar 3]
+        } else {
+            set gx [expr {([lindex $bar 0] + [lindex $bar 2]) / 2.0}]
+            set ty [track_y $above $gate]
+            rect metal1 [expr {$gx - 0.16}] [lindex $bar 1] [expr {$gx + 0.16}] [expr {$ty + 0.19}]
+            land $above $gate $gx
+        }
+    }
+    set placed {}
+}
+
+# every track from its westmost to its eastmost via; supplies reach the ring
+proc draw_tracks {supplies ring west_only} {
+    global track reach
+    lassign $ring west east
+    foreach key [array names track] {
+        lassign [split $key ,] name net
+        set y $track($key)
+        set xs {}
+        if {[info exists reach($key)]} {set xs $reach($key)}
+        if {[lsearch $supplies $net] >= 0} {
+            via1 $west $y
+            lappend xs $west
+            if {[lsearch $west_only $key] < 0} {
+                via1 $east $y
+                lappend xs $east
+            }
+        }
+        if {[llength $xs] == 0} {error "track $net in channel $name reaches nothing"}
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# lag resistor: segments joined south-north alternately, both ends north
+proc lag_resistor {x y} {
+    global lag_segments lag_segment resistor_width
+    device xr1 $x $y sky130_fd_pr__res_high_po_0p35 w $resistor_width l $lag_segment \
+        nx $lag_segments guard 0
+    set height [expr {$lag_segment + 4.16}]
+    for {set i 0} {$i < $lag_segments - 1} {incr i} {
+        set left [expr {$x + 0.175 + $i * 0.83 - 0.125}]
+        set right [expr {$left + 0.83 + 0.25}]
+        if {$i % 2} {
+            rect metal1 $left [expr {$y + $height - 2.135}] $right [expr {$y + $height - 0.03}]
+        } else {
+            rect metal1 $left [expr {$y + 0.03}] $right [expr {$y + 2.135}]
+        }
+    }
+    set top [expr {$y + $height - 1.5}]
+    return [list [expr {$x + 0.175}] [expr {$x + 0.175 + ($lag_segments - 1) * 0.83}] $top]
+}
+
+# gate resistor: returns the x and the via heights of its south and north ends
+proc gate_resistor {name x y} {
+    global gate_resistor resistor_width
+    device $name $x $y sky130_fd_pr__res_high_po_0p35 w $resistor_width l $gate_resistor guard 0
+    set height [expr {$gate_resistor + 4.16}]
+    return [list [expr {$x + 0.175}] [expr {$y + 0.6}] [expr {$y + $height - 1.0}]]
+}
+
+proc gm_cell {} {
+    global gm_width placed track reach triode lanes
+    foreach size {pair_length pair_finger tail_length tail_finger load_length load_finger
+        cascode_length cascode_finger cascode_fingers cmfb_length cmfb_finger
+        cmfb_cascode_length sense_length sense_finger sense_tail_length sense_tail_finger
+        bias_length bias_finger sink_length sink_finger} {
+        global $size
+        set s($size) [set $size]
+    }
+    new_cell rapgmc_gm
+    array set lanes {vss 6.0 outn 8.0 sp 10.0 vbn 12.0 vcm 14.0 dump 22.0 vcas 24.0
+        cn 26.0 cp 28.0 vbp 30.0 sn 32.0 outp 34.0}
+    set placed {}
+    array unset track
+    array unset reach
+    set west 0.205
+    set east [expr {$gm_width - 0.205}]
+
+    # LAG RESISTOR
+    lassign [lag_resistor [expr {($gm_width - ($::lag_segments - 1) * 0.83 - 0.35) / 2.0}] 1.2] \
+        slow_x fast_x lag_top
+    set y [expr {1.2 + $::lag_segment + 4.16 + 0.3}]
+
+    # TAILS
+    set l $s(tail_length)
+    set f $s(tail_finger)
+    set y [channel b_sd $y {vss sp sn}]
+    place_row [list \
+        [list xdb1 n $l $f 1 {vss vss} vss] \
+        [list xm3a n $l $f 2 {vss sp vss} vbn] \
+        [list xm4a n $l $f 2 {vss sn vss} vbn] \
+        [list xm4b n $l $f 2 {vss sn vss} vbn] \
+        [list xm3b n $l $f 2 {vss sp vss} vbn] \
+        [list xdb2 n $l $f 1 {vss vss} vss]] $y
+    set row_c [expr {$y + $f + 0.6}]
+    set y [channel c_sd $row_c {vbn vss sp sn outn outp}]
+    hook_rows b_sd c_sd
+
+    # INPUT PAIR, GATE RESISTORS AND TRIODE PAIR
+    set row_c $y
+    set l $s(pair_length)
+    set f $s(pair_finger)
+    set pair [list \
+        [list xdc1 n $l $f 1 {vss vss} vss] \
+        [list xm1a n $l $f 2 {sp outn sp} gp] \
+        [list xm2a n $l $f 2 {sn outp sn} gn] \
+        [list xm2b n $l $f 2 {sn outp sn} gn] \
+        [list xm1b n $l $f 2 {sp outn sp} gp] \
+        [list xdc2 n $l $f 1 {vss vss} vss]]
+    set pair_x 5.0
+    lassign [gate_resistor xr2 [expr {$pair_x - 1.35}] [expr {$row_c + 0.2}]] r2_x r2_south r2_north
+    set pair_end [place_row $pair $row_c $pair_x]
+    lassign [gate_resistor xr3 [expr {$pair_end + 0.5}] [expr {$row_c + 0.2}]] r3_x r3_south r3_north
+
+    # the triode pair sits east, its ring over the channel below
+    set tx [expr {$gm_width - 0.6 - [lindex $triode(outline) 2]}]
+    set ty [expr {$row_c - 1.0 - [lindex $triode(outline) 1]}]
+    box values 0 0 0 0
+    getcell rapgmc_triode child 0 0 parent ${tx}um ${ty}um
+    identify xtriode
+    lassign $triode(sp) x y
+    set sp_top [riser [expr {$tx + $x}] [expr {$ty + $y}]]
+    set sp_mini [expr {$tx + $x}]
+    lassign $triode(sn) x y
+    set sn_top [riser [expr {$tx + $x}] [expr {$ty + $y}]]
+    set sn_mini [expr {$tx + $x}]
+    lassign $triode(vtune) x y
+    set vtune_x [expr {$tx + $x}]
+    set vtune_top [riser $vtune_x [expr {$ty + $y}] south]
+    lassign $triode(vdd) x y
+    set vdd_x [expr {$tx + $x}]
+    set vdd_top [riser $vdd_x [expr {$ty + $y}] south]
+    set top [expr {max($r2_north + 1.0, $row_c + $f + 0.44)}]
+    set y [channel c2_sd [expr {$top + 0.3}] {gp gn vss tb ta dump cmfb vcas}]
+    hook_rows c_sd c2_sd
+    land c2_sd gp $r2_x
+    land c2_sd gn $r3_x
+    foreach rx [list $r2_x $r3_x] net {gp gn} {
+        rect metal1 [expr {$rx - 0.16}] [expr {$r2_north - 0.3}] [expr {$rx + 0.16}] \
+            [expr {[track_y c2_sd $net] + 0.19}]
+    }
+    set inp_top [riser $r2_x $r2_south]
+    set inn_top [riser $r3_x $r3_south]
+
+    # SENSE PAIRS, THEIR TAILS AND THE CASCODE BIAS SINK
+    set l $s(sense_length)
+    set f $s(sense_finger)
+    set lt $s(sense_tail_length)
+    set ft $s(sense_tail_finger)
+    place_row [list \
+        [list xm23 n $s(sink_length) $s(sink_finger) 1 {vss vcas} vbn] \
+        [list xm21 n $lt $ft 2 {vss tb vss} vbn] \
+        [list xm18 n $l $f 1 {dump tb} outn] \
+        [list xm19 n $l $f 1 {tb cmfb} vcm] \
+        [list xm17 n $l $f 1 {cmfb ta} vcm] \
+        [list xm16 n $l $f 1 {ta dump} outp] \
+        [list xm20 n $lt $ft 2 {vss ta vss} vbn]] $y 2.0
+    set top [expr {$y + max($ft, $f) + 0.44}]
+    set y [channel c2_g [expr {$top + 0.3}] {vbn outn vcm outp}]
+    hook_rows c2_sd c2_g
+    set n_top [expr {$y + 0.3 + 0.41}]
+    ring psubdiff psubdiffcont 0 0 $gm_width $n_top
+
+    # latch-up: no diffusion more than 15 um from a tap
+    tap_strip psubdiff psubdiffcont 0.2 [expr {$gm_width - 0.2}] [strip_y b_sd]
+    tap_strip psubdiff psubdiffcont 0.2 [expr {$tx + [lindex $triode(outline) 0] - 1.0}] [strip_y c_sd]
+    tap_strip psubdiff psubdiffcont 0.2 [expr {$tx + [lindex $triode(outline) 0] - 1.0}] [strip_y c2_sd]
+
+    # P REGION
+    set p_bottom [expr {$n_top + 1.2}]
+    set y [channel d_sd [expr {$p_bottom + 0.41 + 0.2}] {vdd cn cp cd dump vcas outn outp cmfb}]
+    set l $s(cmfb_length)
+    set f $s(cmfb_finger)
+    set lc $s(cascode_length)
+    set fc $s(cascode_finger)
+    set nc $s(cascode_fingers)
+    set cn_nets {}
+    set cp_nets {}
+    for {set i 0} {$i <= $nc} {incr i} {
+        lappend cn_nets [expr {$i % 2 ? "outn" : "cn"}]
+        lappend cp_nets [expr {$i % 2 ? "cp" : "outp"}]
+    }
+    place_row [list \
+        [list xm24 pl $l $f 2 {vdd cn vdd} cmfb_slow] \
+        [list xm9 pl $l $f 1 {vdd cn} cmfb] \
+        [list xm11 pl $lc $fc $nc $cn_nets vcas] \
+        [list xm15 pl $l $f 2 {dump vdd dump} dump] \
+        [list xm13 pl $l $f 2 {vdd cd vdd} cmfb] \
+        [list xm14 pl $s(cmfb_cascode_length) $f 2 {cd cmfb cd} vcas] \
+        [list xm22 pl $s(bias_length) $s(bias_finger) 1 {vcas vdd} vcas] \
+        [list xm12 pl $lc $fc $nc $cp_nets vcas] \
+        [list xm10 pl $l $f 1 {cp vdd} cmfb] \
+        [list xm25 pl $l $f 2 {vdd cp vdd} cmfb_slow]] $y
+    set top [expr {$y + max($f, $fc) + 0.44}]
+    set y [channel e_sd [expr {$top + 0.3}] {cmfb_slow cmfb vcas vdd cn cp}]
+    hook_rows d_sd e_sd
+
+    # FIXED LOADS
+    set l $s(load_length)
+    set f $s(load_finger)
+    place_row [list \
+        [list xde1 p $l $f 1 {vdd vdd} vdd] \
+        [list xm7a p $l $f 2 {vdd cn vdd} vbp] \
+        [list xm8a p $l $f 2 {vdd cp vdd} vbp] \
+        [list xm8b p $l $f 2 {vdd cp vdd} vbp] \
+        [list xm7b p $l $f 2 {vdd cn vdd} vbp] \
+        [list xde2 p $l $f 1 {vdd vdd} vdd]] $y
+    set top [expr {$y + $f + 0.44}]
+    set y [channel e_g [expr {$top + 0.3}] {vbp}]
+    hook_rows e_sd e_g
+    set p_top [expr {$y + 0.3 + 0.41}]
+    ring nsubdiff nsubdiffcont 0 $p_bottom $gm_width $p_top
+    tap_strip nsubdiff nsubdiffcont 0.2 [expr {$gm_width - 0.2}] [strip_y e_sd]
+    rect nwell -0.18 [expr {$p_bottom - 0.18}] [expr {$gm_width + 0.18}] [expr {$p_top + 0.18}]
+
+    # LANES
+    set band {1.5 29.0}
+    set vss_top [riser $lanes(vss) 0.205]
+    lane vss $lanes(vss) {} [list $vss_top {*}$band]
+    lane vdd $vdd_x {d_sd} [list $vdd_top {*}$band]
+    lane vtune $vtune_x {} [list $vtune_top {*}$band]
+    lane inp $r2_x {} [list $inp_top {*}$band]
+    lane inn $r3_x {} [list $inn_top {*}$band]
+    lane vbn $lanes(vbn) {c_sd c2_g} $band
+    lane vcm $lanes(vcm) {c2_g} $band
+    lane vbp $lanes(vbp) {e_g} $band
+    lane outn $lanes(outn) {c_sd c2_g d_sd} $band
+    lane outp $lanes(outp) {c_sd c2_g d_sd} $band
+    lane sp $lanes(sp) {b_sd c_sd}
+    lane sn $lanes(sn) {b_sd c_sd}
+    lane sp $sp_mini {c_sd} [list $sp_top]
+    lane sn $sn_mini {c_sd} [list $sn_top]
+    lane cmfb_slow $slow_x {e_sd} [list [riser $slow_x $lag_top]]
+    lane cmfb $fast_x {c2_sd d_sd e_sd} [list [riser $fast_x $lag_top]]
+    lane dump $lanes(dump) {c2_sd d_sd}
+    lane vcas $lanes(vcas) {c2_sd d_sd e_sd}
+    lane cn $lanes(cn) {d_sd e_sd}
+    lane cp $lanes(cp) {d_sd e_sd}
+    array set lanes [list vdd $vdd_x vtune $vtune_x inp $r2_x inn $r3_x]
+
+    # TRACKS
+    # the sense row's supply track stops short of the triode pair's risers
+    draw_tracks {vss vdd} [list $west $east] [list c2_sd,vss]
+
+    # PORTS
+    foreach net {vdd vss vbn vbp vcm vtune inp inn outp outn} {
+        pin $net metal3 [expr {$lanes($net) - 0.22}] 2.0 [expr {$lanes($net) + 0.22}] 3.0
+    }
+    save rapgmc_gm
 }
 
 # BUILD
@@ -426,9 +879,10 @@ proc triode_pair {} {
 if {[catch {
     file mkdir build/layout
     cd build/layout
-    bank rapgmc_c1 $c1_fixed $c1_switched $c1_columns $c1_switch_width n1p n1n b1p b1n
-    bank rapgmc_c2 $c2_fixed $c2_switched $c2_columns $c2_switch_width outp outn b2p b2n
+    bank rapgmc_c1 $c1_unit $c1_fixed $c1_switched $c1_columns $c1_switch_width n1p n1n b1p b1n
+    bank rapgmc_c2 $c2_unit $c2_fixed $c2_switched $c2_columns $c2_switch_width outp outn b2p b2n
     triode_pair
+    gm_cell
     cellname delete (UNNAMED)
     writeall force
 } problem]} {
