@@ -2,12 +2,12 @@
 set c1_unit 5.0                 ;# MIM unit side, um
 set c1_fixed 31                 ;# units a side
 set c1_switched 35
-set c1_columns 12
+set c1_columns 22
 set c1_switch_width 20.0        ;# total, two fingers
 set c2_unit 4.94
 set c2_fixed 8
 set c2_switched 12
-set c2_columns 10
+set c2_columns 12
 set c2_switch_width 8.0
 set switch_length 0.15
 set plate_space 1.2             ;# between plates of different nets (capm.2b, capm.11)
@@ -297,7 +297,25 @@ proc bank {cell side fixed switched columns switch_width top_p top_n bottom_p bo
     bank_top_plates $top_p $top_n
     bank_bottom_plates $bottom_p $bottom_n
     bank_switches $switch_width
+    bank_reach $cell
     save $cell
+}
+
+# points where the level above joins a bank: the top-plate pins, the csw
+# strip over the north dummy row, and the bottom-plate via of the dummy unit
+# at the north-west corner of the active columns
+proc bank_reach {cell} {
+    global shape reach_bank
+    foreach key {rows columns pitch plate row_pitch west sx} {set $key $shape($key)}
+    set north [expr {$rows * $row_pitch}]
+    set over [expr {$north + $plate / 2.0}]
+    set pin [list [expr {$west + 1.0}] [expr {$plate / 2.0 - 2.4}] [expr {$west + 5.0}] \
+        [expr {($rows - 1) * $row_pitch + $plate / 2.0 + 2.4}]]
+    set reach_bank($cell) [list \
+        plus [list [expr {$west + 3.0}] [lindex $pin 3]] \
+        minus [list [expr {[lindex [image {*}$pin] 0] + 2.0}] [lindex [image {*}$pin] 3]] \
+        csw [list [expr {$sx - 1.7}] $over] \
+        vss [list [expr {$pitch - 0.26}] [expr {$north + $plate}]]]
 }
 
 # units, dummy ring included
@@ -874,6 +892,135 @@ proc gm_cell {} {
     save rapgmc_gm
 }
 
+# FIRST BIQUAD WITH THE REPLICA
+# The six cells stand in one row, the replica's two between the biquad's, so
+# that a gradient along the row moves both alike. Metal4 buses cross the row
+# over the lag resistors and land on the cells' port lanes; the banks stand
+# south of the row and reach the buses on metal5.
+set buses {vss vdd vbn vbp vcm csw vtunec vtune inp inn v1 v2 v0p v0n n1p n1n outp outn}
+set bus_pitch 1.5
+set bank_gap 4.0
+
+proc bus_y {net} {
+    global buses bus_pitch row_y
+    set index [lsearch $buses $net]
+    if {$index < 0} {error "no bus for $net"}
+    return [expr {$row_y + 2.2 + $index * $bus_pitch}]
+}
+
+# a metal5 riser from a bank up to its bus
+proc bank_riser {net x y} {
+    set top [expr {[bus_y $net] + 0.8}]
+    rect metal5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] $top
+    via4 $x [bus_y $net]
+}
+
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# place a cell with its drawn lower-left corner at x y; returns the offset of its origin
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    identify $name
+    select cell $name
+    set extent [lmap value [box values] {magic::i2u $value}]
+    set dx [grid [expr {$x - [lindex $extent 0]}]]
+    set dy [grid [expr {$y - [lindex $extent 1]}]]
+    move ${dx}um ${dy}um
+    select clear
+    return [list $dx $dy $extent]
+}
+
+proc biquad {} {
+    global gm_width lanes buses row_y reach_bank bank_gap
+    new_cell rapgmc_bq1r
+
+    # BANKS
+    set x 4.0
+    foreach cell {rapgmc_c1 rapgmc_c2} name {xc1 xc2} plus {n1p outp} minus {n1n outn} {
+        lassign [place $cell $name $x 0.0] dx dy extent
+        set offset($name) [list $dx $dy]
+        set x [expr {$x + [lindex $extent 2] - [lindex $extent 0] + 3.0}]
+        set height($name) [expr {[lindex $extent 3] - [lindex $extent 1]}]
+    }
+    set row_y [expr {max($height(xc1), $height(xc2)) + $bank_gap}]
+
+    # TRANSCONDUCTORS
+    set cells {
+        xgm1 vtunec inp inn n1p n1n
+        xgmra vtune v1 v2 v0p v0n
+        xgm2 vtunec outn outp n1p n1n
+        xgm3 vtunec n1p n1n outp outn
+        xgmrb vtune v1 v2 v0p v0n
+        xgm4 vtunec outn outp outp outn
+    }
+    set x 0.0
+    foreach {name vtune inp inn outp outn} $cells {
+        box values 0 0 0 0
+        getcell rapgmc_gm child 0 0 parent ${x}um ${row_y}um
+        identify $name
+        foreach port {vdd vss vbn vbp vcm vtune inp inn outp outn} {
+            set net [expr {[info exists $port] ? [set $port] : $port}]
+            via3 [expr {$x + $lanes($port)}] [bus_y $net]
+        }
+        set x [expr {$x + $gm_width}]
+    }
+    set row_end $x
+
+    # BUSES
+    foreach net $buses {
+        set y [bus_y $net]
+        rect metal4 0 [expr {$y - 0.45}] $row_end [expr {$y + 0.45}]
+    }
+
+    # BANK RISERS
+    foreach cell {rapgmc_c1 rapgmc_c2} name {xc1 xc2} plus {n1p outp} minus {n1n outn} {
+        lassign $offset($name) dx dy
+        array set point $reach_bank($cell)
+        lassign $point(plus) px py
+        bank_riser $plus [expr {$px + $dx}] [expr {$py + $dy - 0.5}]
+        lassign $point(minus) px py
+        bank_riser $minus [expr {$px + $dx}] [expr {$py + $dy - 0.5}]
+
+        # vss from the dummy unit's bottom-plate via
+        lassign $point(vss) px py
+        set px [expr {$px + $dx}]
+        set py [expr {$py + $dy}]
+        rect metal4 [expr {$px - 0.24}] [expr {$py - 0.4}] [expr {$px + 0.24}] [expr {$py + 1.3}]
+        via4 $px [expr {$py + 1.3}]
+        bank_riser vss $px [expr {$py + 1.3}]
+
+        # csw from the west end of the gate loop's north leg
+        lassign $point(csw) px py
+        set px [expr {$px + $dx}]
+        set py [expr {$py + $dy}]
+        set cx [expr {$px - 2.5}]
+        rect metal2 [expr {$cx - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.3}] [expr {$py + 0.2}]
+        via2 $cx $py
+        rect metal3 [expr {$cx - 0.22}] [expr {$py - 0.22}] [expr {$cx + 0.22}] [expr {$py + 1.6}]
+        via3 $cx [expr {$py + 1.4}]
+        rect metal4 [expr {$cx - 0.22}] [expr {$py + 1.2}] [expr {$cx + 0.22}] [expr {$py + 2.6}]
+        via4 $cx [expr {$py + 2.6}]
+        bank_riser csw $cx [expr {$py + 2.6}]
+    }
+
+    # PORTS
+    # n1p and n1n are labelled for probes but are no ports
+    foreach net {vdd vss vbn vbp vcm csw vtunec vtune v1 v2 inp inn outp outn v0p v0n} {
+        set y [bus_y $net]
+        pin $net metal4 0 [expr {$y - 0.45}] 1.0 [expr {$y + 0.45}]
+    }
+    foreach net {n1p n1n} {
+        set y [bus_y $net]
+        tag $net metal4 0 [expr {$y - 0.45}] 1.0 [expr {$y + 0.45}]
+    }
+    save rapgmc_bq1r
+}
+
 # BUILD
 # run from the project root; cells go to build/layout
 if {[catch {
@@ -883,6 +1030,7 @@ if {[catch {
     bank rapgmc_c2 $c2_unit $c2_fixed $c2_switched $c2_columns $c2_switch_width outp outn b2p b2n
     triode_pair
     gm_cell
+    biquad
     cellname delete (UNNAMED)
     writeall force
 } problem]} {
