@@ -894,12 +894,13 @@ proc gm_cell {} {
 
 # FIRST BIQUAD WITH THE REPLICA
 # The six cells stand in one row, the replica's two between the biquad's, so
-# that a gradient along the row moves both alike. Metal4 buses cross the row
+# that a gradient along the row moves both alike. Neighbours share their tap
+# ring sides, which coincide. Metal4 buses cross the row
 # over the lag resistors and land on the cells' port lanes; the banks stand
 # south of the row and reach the buses on metal5.
 set buses {vss vdd vbn vbp vcm csw vtunec vtune inp inn v1 v2 v0p v0n n1p n1n outp outn}
 set bus_pitch 1.5
-set bank_gap 4.0
+set bank_gap 1.0
 
 proc bus_y {net} {
     global buses bus_pitch row_y
@@ -967,9 +968,9 @@ proc biquad {} {
             set net [expr {[info exists $port] ? [set $port] : $port}]
             via3 [expr {$x + $lanes($port)}] [bus_y $net]
         }
-        set x [expr {$x + $gm_width}]
+        set row_end [expr {$x + $gm_width}]
+        set x [expr {$x + $gm_width - 0.41}]
     }
-    set row_end $x
 
     # BUSES
     foreach net $buses {
