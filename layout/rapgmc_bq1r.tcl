@@ -898,7 +898,8 @@ proc gm_cell {} {
 # ring sides, which coincide. Metal4 buses cross the row
 # over the lag resistors and land on the cells' port lanes; the banks stand
 # south of the row and reach the buses on metal5.
-set buses {vss vdd vbn vbp vcm csw vtunec vtune inp inn v1 v2 v0p v0n n1p n1n outp outn}
+# the filter nodes alternate with quiet lines, which keeps them from coupling
+set buses {vss n1p vdd n1n vbn outp vbp outn vcm inp csw inn vtunec v0p vtune v0n v1 v2}
 set bus_pitch 1.5
 set bank_gap 1.0
 
@@ -967,16 +968,11 @@ proc biquad {} {
         foreach port {vdd vss vbn vbp vcm vtune inp inn outp outn} {
             set net [expr {[info exists $port] ? [set $port] : $port}]
             via3 [expr {$x + $lanes($port)}] [bus_y $net]
+            lappend span($net) [expr {$x + $lanes($port)}]
         }
-        set row_end [expr {$x + $gm_width}]
         set x [expr {$x + $gm_width - 0.41}]
     }
 
-    # BUSES
-    foreach net $buses {
-        set y [bus_y $net]
-        rect metal4 0 [expr {$y - 0.45}] $row_end [expr {$y + 0.45}]
-    }
 
     # BANK RISERS
     foreach cell {rapgmc_c1 rapgmc_c2} name {xc1 xc2} plus {n1p outp} minus {n1n outn} {
@@ -984,8 +980,10 @@ proc biquad {} {
         array set point $reach_bank($cell)
         lassign $point(plus) px py
         bank_riser $plus [expr {$px + $dx}] [expr {$py + $dy - 0.5}]
+        lappend span($plus) [expr {$px + $dx}]
         lassign $point(minus) px py
         bank_riser $minus [expr {$px + $dx}] [expr {$py + $dy - 0.5}]
+        lappend span($minus) [expr {$px + $dx}]
 
         # vss from the dummy unit's bottom-plate via
         lassign $point(vss) px py
@@ -994,6 +992,7 @@ proc biquad {} {
         rect metal4 [expr {$px - 0.24}] [expr {$py - 0.4}] [expr {$px + 0.24}] [expr {$py + 1.3}]
         via4 $px [expr {$py + 1.3}]
         bank_riser vss $px [expr {$py + 1.3}]
+        lappend span(vss) $px
 
         # csw from the west end of the gate loop's north leg
         lassign $point(csw) px py
@@ -1007,17 +1006,27 @@ proc biquad {} {
         rect metal4 [expr {$cx - 0.22}] [expr {$py + 1.2}] [expr {$cx + 0.22}] [expr {$py + 2.6}]
         via4 $cx [expr {$py + 2.6}]
         bank_riser csw $cx [expr {$py + 2.6}]
+        lappend span(csw) $cx
+    }
+
+    # BUSES
+    # each from its first to its last landing, labelled at its west end
+    foreach net $buses {
+        set y [bus_y $net]
+        set west($net) [expr {[tcl::mathfunc::min {*}$span($net)] - 0.8}]
+        set east [expr {[tcl::mathfunc::max {*}$span($net)] + 0.8}]
+        rect metal4 $west($net) [expr {$y - 0.3}] $east [expr {$y + 0.3}]
     }
 
     # PORTS
     # n1p and n1n are labelled for probes but are no ports
     foreach net {vdd vss vbn vbp vcm csw vtunec vtune v1 v2 inp inn outp outn v0p v0n} {
         set y [bus_y $net]
-        pin $net metal4 0 [expr {$y - 0.45}] 1.0 [expr {$y + 0.45}]
+        pin $net metal4 $west($net) [expr {$y - 0.3}] [expr {$west($net) + 0.6}] [expr {$y + 0.3}]
     }
     foreach net {n1p n1n} {
         set y [bus_y $net]
-        tag $net metal4 0 [expr {$y - 0.45}] 1.0 [expr {$y + 0.45}]
+        tag $net metal4 $west($net) [expr {$y - 0.3}] [expr {$west($net) + 0.6}] [expr {$y + 0.3}]
     }
     save rapgmc_bq1r
 }
