@@ -44,9 +44,9 @@ review: netlist
 	  } | $(RECORD) > doc/runs/input_common_mode.txt
 
 # LAYOUT
-# Magic's generators draw the parts of the first biquad into build/layout
+# Magic's generators draw the first biquad with the replica into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := rapgmc_c1 rapgmc_c2 rapgmc_triode
+LAYOUT_CELLS := rapgmc_bq1r rapgmc_gm rapgmc_c1 rapgmc_c2 rapgmc_triode
 
 layout:
 	@mkdir -p build/layout
@@ -60,5 +60,6 @@ layout:
 measure-test:
 	python3 -m pytest -q tests
 
-test: measure-test netlist
+test: measure-test netlist layout
+	signoff run signoff/rapgmc_bq1r.toml
 	signoff run $(CONFIG)
