@@ -11,7 +11,7 @@ set c2_columns 12
 set c2_switch_width 8.0
 set switch_length 0.15
 set plate_space 1.2             ;# between plates of different nets (capm.2b, capm.11)
-set contact_free 1.6            ;# plate strip left free of the MIM contact
+set contact_cover 20            ;# percent of the plate width under the MIM contact, east side
 
 # TRANSCONDUCTOR SIZES
 # finger widths; a pair half is half of the schematic device
@@ -188,12 +188,13 @@ proc both {layer x1 y1 x2 y2} {
 # MIM UNIT
 # The generator draws the plate with its bottom-plate via on the east side;
 # a turned unit has it on the west. Offsets are from the lower-left corner.
-# Magic cannot stack via4 on the MIM contact, so the contact leaves a strip of
-# the plate free on the west, where metal4 and the via4 to metal5 go.
+# Magic cannot stack via4 on the MIM contact, so the contact covers only an
+# east strip of the plate, and a metal4 bridge runs from it to the via4 in the
+# west. Metal4 over the plate extracts as capacitance to the bottom plate, so
+# the contact and the bridge are kept narrow.
 proc mim {name x y turned} {
-    global unit contact_free
-    set coverage [expr {round(100.0 * (1.0 - $contact_free / ($unit - 0.4)))}]
-    set extent [device $name $x $y sky130_fd_pr__cap_mim_m3_1 w $unit l $unit ccov -$coverage]
+    global unit contact_cover
+    set extent [device $name $x $y sky130_fd_pr__cap_mim_m3_1 w $unit l $unit ccov -$contact_cover]
     if {$turned} {
         select cell $name
         rotate 180
@@ -202,15 +203,15 @@ proc mim {name x y turned} {
     return $extent
 }
 
-proc top_via {x y width turned} {
-    global unit contact_free
-    set edge [expr {$turned ? $x + $width - 0.395 : $x + 0.395}]
-    set inner [expr {$turned ? $edge - $contact_free - 0.2 : $edge + $contact_free + 0.2}]
-    set cx [expr {$turned ? $edge - 0.645 : $edge + 0.645}]
-    set cy [expr {$y + 0.2 + $unit / 2.0 + 1.6}]
-    both metal4 [expr {min($edge, $inner)}] [expr {$y + 0.395}] [expr {max($edge, $inner)}] \
-        [expr {$y + $unit + 0.005}]
-    both via4 [expr {$cx - 0.59}] [expr {$cy - 0.59}] [expr {$cx + 0.59}] [expr {$cy + 0.59}]
+proc top_via {x y width turned side} {
+    global unit contact_cover
+    set contact [expr {0.4 + ($unit - 0.4) * (1.0 - $contact_cover / 100.0) + 0.3}]
+    set west [expr {$turned ? $x + $width - 1.04 : $x + 1.04}]
+    set east [expr {$turned ? $x + $width - $contact : $x + $contact}]
+    set cy [expr {$y + 0.2 + $unit / 2.0 + 1.6 * $side}]
+    both metal4 [expr {$west - 0.71}] [expr {$cy - 0.71}] [expr {$west + 0.71}] [expr {$cy + 0.71}]
+    both metal4 [expr {min($west, $east)}] [expr {$cy - 0.3}] [expr {max($west, $east)}] [expr {$cy + 0.3}]
+    both via4 [expr {$west - 0.59}] [expr {$cy - 0.59}] [expr {$west + 0.59}] [expr {$cy + 0.59}]
 }
 
 # tie the top plate of a dummy or spare to its own bottom plate
@@ -271,7 +272,7 @@ proc switch_wiring {cx cy width} {
 # BANK
 # West to east: the plus switch, its metal4 collector, the dummy column, the
 # active columns, and the turned copies. Top plates run on metal5 strips, plus
-# above the row centre to the west bus, minus below it to the east bus.
+# to the west bus and minus to the east bus.
 # Switched rows leave on metal4 through the gap beside them.
 proc bank {cell side fixed switched columns switch_width top_p top_n bottom_p bottom_n} {
     global shape centre plate_space unit
@@ -337,7 +338,7 @@ proc bank_units {} {
             if {$side eq "s"} {
                 short_unit $x $y $pitch $turned
             } elseif {$side eq "p"} {
-                top_via $x $y $pitch $turned
+                top_via $x $y $pitch $turned [strip_side $row $rows]
             }
             # the bottom-plate vias of a unit and its turned neighbour face each other
             if {$turned && !$previous && $column > 0 && $column < $columns} {
@@ -358,6 +359,14 @@ proc bank_units {} {
     }
 }
 
+# The plus strip of a row lies north or south of its centre as strip_side
+# says, and the turned copy puts the minus strip on the other side. Sides
+# alternate from the outer rows inward, so strips that face each other across
+# a row gap carry the same net wherever the symmetry allows.
+proc strip_side {row rows} {
+    return [expr {min($row, $rows - 1 - $row) % 2 ? -1 : 1}]
+}
+
 proc bank_top_plates {top_p top_n} {
     global shape
     foreach key {slots rows columns pitch plate row_pitch west} {set $key $shape($key)}
@@ -366,7 +375,9 @@ proc bank_top_plates {top_p top_n} {
     for {set row 0} {$row < $rows} {incr row} {
         if {[lsearch [lindex $slots $row] p] < 0} continue
         set middle [expr {$row * $row_pitch + $plate / 2.0}]
-        both metal5 [lindex $bus 0] [expr {$middle + 0.8}] [expr {$columns * $pitch}] [expr {$middle + 2.4}]
+        set near [expr {$middle + 0.8 * [strip_side $row $rows]}]
+        set far [expr {$middle + 2.4 * [strip_side $row $rows]}]
+        both metal5 [lindex $bus 0] [expr {min($near, $far)}] [expr {$columns * $pitch}] [expr {max($near, $far)}]
     }
     pin $top_p metal5 {*}$bus
     pin $top_n metal5 {*}[image {*}$bus]
