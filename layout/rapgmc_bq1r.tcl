@@ -14,29 +14,26 @@ set plate_space 1.2             ;# between plates of different nets (capm.2b, ca
 set contact_cover 20            ;# percent of the plate width under the MIM contact, east side
 
 # TRANSCONDUCTOR SIZES
-# finger widths; a pair half is half of the schematic device
-set pair_length 0.5
-set pair_finger 7.5             ;# two fingers a half
-set tail_length 4.0
-set tail_finger 15.0            ;# two fingers a half
+# length, finger width and fingers of each drawn device, um; a pair, tail or
+# load half is half of its schematic device, and the row's dummies take its
+# length and finger width
+array set size {
+    pair            {0.5 7.5 2}
+    tail            {4.0 15.0 2}
+    load            {4.0 21.0 2}
+    cascode         {0.5 8.0 5}
+    fast_load       {2.0 4.0 1}
+    slow_load       {2.0 4.0 2}
+    mirror          {2.0 4.0 2}
+    mirror_cascode  {0.5 4.0 2}
+    dummy_diode     {2.0 4.0 2}
+    sense           {1.0 4.0 1}
+    sense_tail      {4.0 6.0 2}
+    bias_diode      {2.6 1.0 1}
+    bias_sink       {4.0 3.0 1}
+}
 set triode_width 7.0
 set triode_length 2.0
-set load_length 4.0
-set load_finger 21.0            ;# two fingers a half
-set cascode_length 0.5
-set cascode_finger 8.0
-set cascode_fingers 5
-set cmfb_length 2.0
-set cmfb_finger 4.0
-set cmfb_cascode_length 0.5
-set sense_length 1.0
-set sense_finger 4.0
-set sense_tail_length 4.0
-set sense_tail_finger 6.0       ;# two fingers
-set bias_length 2.6
-set bias_finger 1.0
-set sink_length 4.0
-set sink_finger 3.0
 set lag_segments 60
 set lag_segment 25.0            ;# series segments of the lag resistor, um each
 set gate_resistor 5.0
@@ -566,25 +563,33 @@ proc device_width {length fingers} {
     return [expr {$fingers * ($length + 0.29) + 0.29}]
 }
 
-# A row entry: name, kind, length, finger width, fingers, the nets of the
-# source and drain strips from the west, and the gate net. A gate that carries
-# the net of its west strip is tied to it in place (dummies and diodes).
+# A row entry: name, kind, size, the nets of the west strip and of the one
+# after it, which then alternate, the gate net, and the fingers of a dummy. A
+# gate that carries the net of its west strip is tied to it in place (dummies
+# and diodes). Returns the east end of the row and the top of its tallest gate.
 proc place_row {entries y {x0 ""} {gap 0.5}} {
-    global gm_width placed
+    global gm_width placed size
     set total [expr {-$gap}]
+    set rows {}
     foreach entry $entries {
-        lassign $entry name kind length finger fingers
+        lassign $entry name kind key pair gate dummy
+        lassign $size($key) length finger fingers
+        if {$dummy ne ""} {set fingers $dummy}
+        set nets {}
+        for {set i 0} {$i <= $fingers} {incr i} {lappend nets [lindex $pair [expr {$i % 2}]]}
+        lappend rows [list $name $kind $length $finger $fingers $nets $gate]
         set total [expr {$total + [device_width $length $fingers] + $gap}]
     }
     set x [expr {$x0 eq "" ? ($gm_width - $total) / 2.0 : $x0}]
-    foreach entry $entries {
-        lassign $entry name kind length finger fingers nets gate
-        if {[llength $nets] != $fingers + 1} {error "$name: [llength $nets] strip nets for $fingers fingers"}
+    set top $y
+    foreach row $rows {
+        lassign $row name kind length finger fingers nets gate
         mos $name $kind $length $finger $fingers $x $y
         lappend placed [list $name $x $y $length $finger $fingers $nets $gate]
         set x [expr {$x + [device_width $length $fingers] + $gap}]
+        set top [expr {max($top, $y + $finger + 0.44)}]
     }
-    return $x
+    return [list $x $top]
 }
 
 # CHANNELS
@@ -714,13 +719,6 @@ proc gate_resistor {name x y} {
 
 proc gm_cell {} {
     global gm_width placed track reach triode lanes
-    foreach size {pair_length pair_finger tail_length tail_finger load_length load_finger
-        cascode_length cascode_finger cascode_fingers cmfb_length cmfb_finger
-        cmfb_cascode_length sense_length sense_finger sense_tail_length sense_tail_finger
-        bias_length bias_finger sink_length sink_finger} {
-        global $size
-        set s($size) [set $size]
-    }
     new_cell rapgmc_gm
     array set lanes {vss 6.0 outn 8.0 sp 10.0 vbn 12.0 vcm 14.0 dump 22.0 vcas 24.0
         cn 26.0 cp 28.0 vbp 30.0 sn 32.0 outp 34.0}
@@ -736,34 +734,30 @@ proc gm_cell {} {
     set y [expr {1.2 + $::lag_segment + 4.16 + 0.3}]
 
     # TAILS
-    set l $s(tail_length)
-    set f $s(tail_finger)
     set y [channel b_sd $y {vss sp sn}]
-    place_row [list \
-        [list xdb1 n $l $f 1 {vss vss} vss] \
-        [list xm3a n $l $f 2 {vss sp vss} vbn] \
-        [list xm4a n $l $f 2 {vss sn vss} vbn] \
-        [list xm4b n $l $f 2 {vss sn vss} vbn] \
-        [list xm3b n $l $f 2 {vss sp vss} vbn] \
-        [list xdb2 n $l $f 1 {vss vss} vss]] $y
-    set row_c [expr {$y + $f + 0.6}]
-    set y [channel c_sd $row_c {vbn vss sp sn outn outp}]
+    lassign [place_row {
+        {xdb1 n tail {vss vss} vss 1}
+        {xm3a n tail {vss sp} vbn}
+        {xm4a n tail {vss sn} vbn}
+        {xm4b n tail {vss sn} vbn}
+        {xm3b n tail {vss sp} vbn}
+        {xdb2 n tail {vss vss} vss 1}
+    } $y] end top
+    set y [channel c_sd [expr {$top + 0.3}] {vbn vss sp sn outn outp}]
     hook_rows b_sd c_sd
 
     # INPUT PAIR, GATE RESISTORS AND TRIODE PAIR
     set row_c $y
-    set l $s(pair_length)
-    set f $s(pair_finger)
-    set pair [list \
-        [list xdc1 n $l $f 1 {vss vss} vss] \
-        [list xm1a n $l $f 2 {sp outn sp} gp] \
-        [list xm2a n $l $f 2 {sn outp sn} gn] \
-        [list xm2b n $l $f 2 {sn outp sn} gn] \
-        [list xm1b n $l $f 2 {sp outn sp} gp] \
-        [list xdc2 n $l $f 1 {vss vss} vss]]
     set pair_x 5.0
     lassign [gate_resistor xr2 [expr {$pair_x - 1.35}] [expr {$row_c + 0.2}]] r2_x r2_south r2_north
-    set pair_end [place_row $pair $row_c $pair_x]
+    lassign [place_row {
+        {xdc1 n pair {vss vss} vss 1}
+        {xm1a n pair {sp outn} gp}
+        {xm2a n pair {sn outp} gn}
+        {xm2b n pair {sn outp} gn}
+        {xm1b n pair {sp outn} gp}
+        {xdc2 n pair {vss vss} vss 1}
+    } $row_c $pair_x] pair_end top
     lassign [gate_resistor xr3 [expr {$pair_end + 0.5}] [expr {$row_c + 0.2}]] r3_x r3_south r3_north
 
     # the triode pair sits east, its ring over the channel below
@@ -784,7 +778,7 @@ proc gm_cell {} {
     lassign $triode(vdd) x y
     set vdd_x [expr {$tx + $x}]
     set vdd_top [riser $vdd_x [expr {$ty + $y}] south]
-    set top [expr {max($r2_north + 1.0, $row_c + $f + 0.44)}]
+    set top [expr {max($r2_north + 1.0, $top)}]
     set y [channel c2_sd [expr {$top + 0.3}] {gp gn vss tb ta dump cmfb vcas}]
     hook_rows c_sd c2_sd
     land c2_sd gp $r2_x
@@ -797,19 +791,15 @@ proc gm_cell {} {
     set inn_top [riser $r3_x $r3_south]
 
     # SENSE PAIRS, THEIR TAILS AND THE CASCODE BIAS SINK
-    set l $s(sense_length)
-    set f $s(sense_finger)
-    set lt $s(sense_tail_length)
-    set ft $s(sense_tail_finger)
-    place_row [list \
-        [list xm23 n $s(sink_length) $s(sink_finger) 1 {vss vcas} vbn] \
-        [list xm21 n $lt $ft 2 {vss tb vss} vbn] \
-        [list xm18 n $l $f 1 {dump tb} outn] \
-        [list xm19 n $l $f 1 {tb cmfb} vcm] \
-        [list xm17 n $l $f 1 {cmfb ta} vcm] \
-        [list xm16 n $l $f 1 {ta dump} outp] \
-        [list xm20 n $lt $ft 2 {vss ta vss} vbn]] $y 2.0
-    set top [expr {$y + max($ft, $f) + 0.44}]
+    lassign [place_row {
+        {xm23 n bias_sink {vss vcas} vbn}
+        {xm21 n sense_tail {vss tb} vbn}
+        {xm18 n sense {dump tb} outn}
+        {xm19 n sense {tb cmfb} vcm}
+        {xm17 n sense {cmfb ta} vcm}
+        {xm16 n sense {ta dump} outp}
+        {xm20 n sense_tail {vss ta} vbn}
+    } $y 2.0] end top
     set y [channel c2_g [expr {$top + 0.3}] {vbn outn vcm outp}]
     hook_rows c2_sd c2_g
     set n_top [expr {$y + 0.3 + 0.41}]
@@ -823,43 +813,30 @@ proc gm_cell {} {
     # P REGION
     set p_bottom [expr {$n_top + 1.2}]
     set y [channel d_sd [expr {$p_bottom + 0.41 + 0.2}] {vdd cn cp cd dump vcas outn outp cmfb}]
-    set l $s(cmfb_length)
-    set f $s(cmfb_finger)
-    set lc $s(cascode_length)
-    set fc $s(cascode_finger)
-    set nc $s(cascode_fingers)
-    set cn_nets {}
-    set cp_nets {}
-    for {set i 0} {$i <= $nc} {incr i} {
-        lappend cn_nets [expr {$i % 2 ? "outn" : "cn"}]
-        lappend cp_nets [expr {$i % 2 ? "cp" : "outp"}]
-    }
-    place_row [list \
-        [list xm24 pl $l $f 2 {vdd cn vdd} cmfb_slow] \
-        [list xm9 pl $l $f 1 {vdd cn} cmfb] \
-        [list xm11 pl $lc $fc $nc $cn_nets vcas] \
-        [list xm15 pl $l $f 2 {dump vdd dump} dump] \
-        [list xm13 pl $l $f 2 {vdd cd vdd} cmfb] \
-        [list xm14 pl $s(cmfb_cascode_length) $f 2 {cd cmfb cd} vcas] \
-        [list xm22 pl $s(bias_length) $s(bias_finger) 1 {vcas vdd} vcas] \
-        [list xm12 pl $lc $fc $nc $cp_nets vcas] \
-        [list xm10 pl $l $f 1 {cp vdd} cmfb] \
-        [list xm25 pl $l $f 2 {vdd cp vdd} cmfb_slow]] $y
-    set top [expr {$y + max($f, $fc) + 0.44}]
+    lassign [place_row {
+        {xm24 pl slow_load {vdd cn} cmfb_slow}
+        {xm9 pl fast_load {vdd cn} cmfb}
+        {xm11 pl cascode {cn outn} vcas}
+        {xm15 pl dummy_diode {dump vdd} dump}
+        {xm13 pl mirror {vdd cd} cmfb}
+        {xm14 pl mirror_cascode {cd cmfb} vcas}
+        {xm22 pl bias_diode {vcas vdd} vcas}
+        {xm12 pl cascode {outp cp} vcas}
+        {xm10 pl fast_load {cp vdd} cmfb}
+        {xm25 pl slow_load {vdd cp} cmfb_slow}
+    } $y] end top
     set y [channel e_sd [expr {$top + 0.3}] {cmfb_slow cmfb vcas vdd cn cp}]
     hook_rows d_sd e_sd
 
     # FIXED LOADS
-    set l $s(load_length)
-    set f $s(load_finger)
-    place_row [list \
-        [list xde1 p $l $f 1 {vdd vdd} vdd] \
-        [list xm7a p $l $f 2 {vdd cn vdd} vbp] \
-        [list xm8a p $l $f 2 {vdd cp vdd} vbp] \
-        [list xm8b p $l $f 2 {vdd cp vdd} vbp] \
-        [list xm7b p $l $f 2 {vdd cn vdd} vbp] \
-        [list xde2 p $l $f 1 {vdd vdd} vdd]] $y
-    set top [expr {$y + $f + 0.44}]
+    lassign [place_row {
+        {xde1 p load {vdd vdd} vdd 1}
+        {xm7a p load {vdd cn} vbp}
+        {xm8a p load {vdd cp} vbp}
+        {xm8b p load {vdd cp} vbp}
+        {xm7b p load {vdd cn} vbp}
+        {xde2 p load {vdd vdd} vdd 1}
+    } $y] end top
     set y [channel e_g [expr {$top + 0.3}] {vbp}]
     hook_rows e_sd e_g
     set p_top [expr {$y + 0.3 + 0.41}]
