@@ -549,7 +549,9 @@ proc tap_strip {diff contact x1 x2 y} {
 }
 
 # MOSFET
-# x y is the lower-left corner of the diffusion
+# x y is the lower-left corner of the diffusion. With the gate contacted on
+# one side only, the generator's fixed box lies 0.13 um below the diffusion of
+# an nfet, and 0.18 um west of and 0.31 um below that of a pfet.
 proc mos {name kind length finger fingers x y} {
     set type [dict get {n nfet_01v8 p pfet_01v8 pl pfet_01v8_lvt} $kind]
     set well [expr {$kind ne "n"}]
@@ -690,15 +692,17 @@ proc draw_tracks {supplies ring west_only} {
     }
 }
 
-# lag resistor: segments joined south-north alternately, both ends north
+# lag resistor: segments joined south and north by turns, both ends north;
+# LVS merges the series segments into the schematic's one resistor
 proc lag_resistor {x y} {
     global lag_segments lag_segment resistor_width
+    set pitch 0.83                  ;# the generator's segment pitch
     device xr1 $x $y sky130_fd_pr__res_high_po_0p35 w $resistor_width l $lag_segment \
         nx $lag_segments guard 0
     set height [expr {$lag_segment + 4.16}]
     for {set i 0} {$i < $lag_segments - 1} {incr i} {
-        set left [expr {$x + 0.175 + $i * 0.83 - 0.125}]
-        set right [expr {$left + 0.83 + 0.25}]
+        set left [expr {$x + 0.175 + $i * $pitch - 0.125}]
+        set right [expr {$left + $pitch + 0.25}]
         if {$i % 2} {
             rect metal1 $left [expr {$y + $height - 2.135}] $right [expr {$y + $height - 0.03}]
         } else {
@@ -706,7 +710,7 @@ proc lag_resistor {x y} {
         }
     }
     set top [expr {$y + $height - 1.5}]
-    return [list [expr {$x + 0.175}] [expr {$x + 0.175 + ($lag_segments - 1) * 0.83}] $top]
+    return [list [expr {$x + 0.175}] [expr {$x + 0.175 + ($lag_segments - 1) * $pitch}] $top]
 }
 
 # gate resistor: returns the x and the via heights of its south and north ends
@@ -729,7 +733,7 @@ proc gm_cell {} {
     set east [expr {$gm_width - 0.205}]
 
     # LAG RESISTOR
-    lassign [lag_resistor [expr {($gm_width - ($::lag_segments - 1) * 0.83 - 0.35) / 2.0}] 1.2] \
+    lassign [lag_resistor [expr {($gm_width - ($::lag_segments - 1) * 0.83 - $::resistor_width) / 2.0}] 1.2] \
         slow_x fast_x lag_top
     set y [expr {1.2 + $::lag_segment + 4.16 + 0.3}]
 
