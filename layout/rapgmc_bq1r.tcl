@@ -887,9 +887,10 @@ proc gm_cell {} {
 # FIRST BIQUAD WITH THE REPLICA
 # The six cells stand in one row, the replica's two between the biquad's, so
 # that a gradient along the row moves both alike. Neighbours share their tap
-# ring sides, which coincide. Metal4 buses cross the row
-# over the lag resistors and land on the cells' port lanes; the banks stand
-# south of the row and reach the buses on metal5.
+# ring sides, which coincide. Metal4 buses cross the row over the lag
+# resistors and land on the cells' port lanes; the banks stand south of the
+# row and reach the buses on metal5.
+
 # the filter nodes alternate with quiet lines, which keeps them from coupling
 set buses {vss n1p vdd n1n vbn outp vbp outn vcm inp csw inn vtunec v0p vtune v0n v1 v2}
 set bus_pitch 1.5
@@ -935,7 +936,7 @@ proc biquad {} {
 
     # BANKS
     set x 4.0
-    foreach cell {rapgmc_c1 rapgmc_c2} name {xc1 xc2} plus {n1p outp} minus {n1n outn} {
+    foreach cell {rapgmc_c1 rapgmc_c2} name {xc1 xc2} {
         lassign [place $cell $name $x 0.0] dx dy extent
         set offset($name) [list $dx $dy]
         set x [expr {$x + [lindex $extent 2] - [lindex $extent 0] + 3.0}]
@@ -944,6 +945,7 @@ proc biquad {} {
     set row_y [expr {max($height(xc1), $height(xc2)) + $bank_gap}]
 
     # TRANSCONDUCTORS
+    # each entry renames the ports that differ from the cell's own
     set cells {
         xgm1 vtunec inp inn n1p n1n
         xgmra vtune v1 v2 v0p v0n
@@ -964,7 +966,6 @@ proc biquad {} {
         }
         set x [expr {$x + $gm_width - 0.41}]
     }
-
 
     # BANK RISERS
     foreach cell {rapgmc_c1 rapgmc_c2} name {xc1 xc2} plus {n1p outp} minus {n1n outn} {
