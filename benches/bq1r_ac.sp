@@ -10,9 +10,7 @@ bref vdd iref i = 20u
 rref vdd iref 10meg
 
 * BIAS AND BLOCK
-* the v1/v2 string's middle, which the common-mode reference cell holds in the IP, follows vcm here
-xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw vmid rapgmc_bias
-emid vmid 0 vcm 0 1
+xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 xdut vdd 0 vbn vbp vcm csw vtunec vtune v1 v2 inp inn outp outn v0p v0n rapgmc_bq1r
 
 * HELD TUNING VOLTAGE

@@ -1,12 +1,12 @@
 # BANK SIZES
 set c1_unit 5.0                 ;# MIM unit side, um
-set c1_fixed 31                 ;# units a side
-set c1_switched 35
+set c1_fixed 21                 ;# units a side
+set c1_switched 34
 set c1_columns 22
 set c1_switch_width 20.0        ;# total, two fingers
-set c2_unit 4.94
-set c2_fixed 8
-set c2_switched 12
+set c2_unit 4.5
+set c2_fixed 4
+set c2_switched 14
 set c2_columns 12
 set c2_switch_width 8.0
 set switch_length 0.15

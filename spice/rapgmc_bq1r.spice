@@ -9,7 +9,7 @@ xgm2 vdd vss vbn vbp vcm vtunec outn outp n1p n1n rapgmc_gm
 xgm3 vdd vss vbn vbp vcm vtunec n1p n1n outp outn rapgmc_gm
 xgm4 vdd vss vbn vbp vcm vtunec outn outp outp outn rapgmc_gm
 
-* C1 BANK, 31 + 35 UNITS OF 53.0 FF A SIDE
+* C1 BANK, 21 + 34 UNITS OF 53.0 FF A SIDE
 * The banks are fitted to the Bessel sections from the cells' measured admittances at the typical
 * lock, so they carry the cells' loss and phase as well as their capacitance.
 * bottom-plate switch, Ron about 35 ohm puts the zero near 2.5 GHz
@@ -34,16 +34,6 @@ xc1fp18 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fp19 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fp20 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fp21 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp22 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp23 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp24 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp25 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp26 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp27 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp28 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp29 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp30 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fp31 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fn1 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fn2 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fn3 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
@@ -65,16 +55,6 @@ xc1fn18 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fn19 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fn20 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fn21 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn22 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn23 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn24 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn25 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn26 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn27 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn28 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn29 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn30 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1fn31 n1n vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sp1 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sp2 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sp3 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
@@ -109,7 +89,6 @@ xc1sp31 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sp32 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sp33 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sp34 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1sp35 n1p b1p sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sn1 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sn2 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sn3 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
@@ -144,53 +123,48 @@ xc1sn31 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sn32 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sn33 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1sn34 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-xc1sn35 n1n b1n sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xs1p b1p csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 xs1n b1n csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 
-* C2 BANK, 8 + 12 UNITS OF 51.8 FF A SIDE
+* C2 BANK, 4 + 14 UNITS OF 43.2 FF A SIDE
 * three cell inputs and two cell outputs add about 220 fF to this node
 * switches of 4 um fingers: at ff the model refuses L=0.15 with 3.5 um fingers
-xc2fp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fp5 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fp6 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fp7 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fp8 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fn5 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fn6 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fn7 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2fn8 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp1 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp2 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp3 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp4 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp5 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp6 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp7 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp8 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp9 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp10 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp11 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sp12 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn1 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn2 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn3 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn4 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn5 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn6 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn7 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn8 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn9 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn10 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn11 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
-xc2sn12 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.94 L=4.94
+xc2fp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2fp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2fp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2fp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2fn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2fn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2fn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2fn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp1 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp2 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp3 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp4 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp5 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp6 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp7 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp8 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp9 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp10 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp11 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp12 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp13 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sp14 outp b2p sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn1 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn2 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn3 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn4 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn5 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn6 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn7 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn8 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn9 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn10 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn11 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn12 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn13 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+xc2sn14 outn b2n sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 xs2p b2p csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
 xs2n b2n csw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
 
