@@ -10,8 +10,9 @@ xgm3 vdd vss vbn vbp vcm vtunec n1p n1n outp outn rapgmc_gm
 xgm4 vdd vss vbn vbp vcm vtunec outn outp outp outn rapgmc_gm
 
 * C1 BANK, 21 + 34 UNITS OF 53.0 FF A SIDE
-* The banks are fitted to the Bessel sections from the cells' measured admittances at the typical
-* lock, so they carry the cells' loss and phase as well as their capacitance.
+* The banks were fitted to the Bessel sections from the cells' measured admittances at the typical
+* lock, so they carry the cells' loss and phase, then trimmed in whole units from the running filter's
+* cutoff at typical with this block extracted; C1 and C2 carry about 450 fF and 215 fF of its wiring.
 * bottom-plate switch, Ron about 35 ohm puts the zero near 2.5 GHz
 xc1fp1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 xc1fp2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
