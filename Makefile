@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rapgmc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test measure-test review layout crossings
+.PHONY: all netlist typical test measure-test review layout extract crossings
 all: netlist typical
 
 netlist: $(NETLISTS)
@@ -69,10 +69,17 @@ layout:
 	  test -s build/layout/$$cell.mag || { echo "magic wrote no $$cell.mag" >&2; exit 1; }; \
 	done
 
+# Magic's extraction of the drawn biquad (capacitance only), then its transistor fingers merged into
+# one device each, which is the netlist that the whole-IP benches simulate
+extract: layout
+	@mkdir -p build/extracted
+	signoff extract signoff/rapgmc_bq1r.toml rapgmc_bq1r --to build/extracted
+	python3 layout/merge_fingers.py build/extracted/rapgmc_bq1r.spice build/extracted/rapgmc_bq1r.merged.spice
+
 # CI
 measure-test:
 	python3 -m pytest -q tests
 
-test: measure-test netlist layout
+test: measure-test netlist extract
 	signoff run signoff/rapgmc_bq1r.toml
 	signoff run $(CONFIG)
