@@ -7,10 +7,7 @@ mismatch: one sample of the loop, then its settled tuning voltage on the core fo
 vsup vdd 0 {vdd}
 vselect select 0 dc 0
 brange range 0 v = v(vdd) * v(select)
-* enable rises at 0.2 us in the transient and is held high for the operating points after it
-venable enable0 0 pwl(0 0 0.2u 0 0.2002u 1)
-vhold hold 0 dc 0
-benable enable 0 v = v(vdd) * min(1, v(enable0) + v(hold))
+venable enable 0 {vdd}
 bref vdd iref i = 20u
 rref vdd iref 10meg
 
@@ -20,6 +17,17 @@ xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 xcore vdd 0 vbn vbp vcm csw vcore vtune v1 v2 inp inn outp outn v0p v0n rapgmc_core
 xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune vtunec rapgmc_tuning
 vcore vcore 0 dc 0.9
+
+* LOOP HELD FOR THE OPERATING POINT
+* At time zero both clock phases are low and the switched-capacitor resistors are open, so the
+* operating point would leave the replica's outputs floating. Each is held by a switch of 2.5 kOhm
+* (the cycle mean to which Cs is calibrated at tt, the only corner of this bench) to vcmr, which puts
+* the operating point at the lock that this sample's mismatch gives; the switches open at 2 ns and
+* the clocked resistors take over, so that the transient only settles what they add.
+vheld held 0 pwl(0 1 2n 1 2.2n 0)
+sheldp v0p vcmr held 0 sheld
+sheldn v0n vcmr held 0 sheld
+.model sheld sw vt=0.5 vh=0.1 ron=2500 roff=1e12
 
 * DRIVER AND LOAD
 bdrvp drvp 0 v = v(vcm)
@@ -34,21 +42,22 @@ xslicer vdds 0 outp outn slicer_load
 .control
 set num_threads=1
 save v(vtune) v(outp) v(outn)
-tran 0.5n 6u 0 1n
-meas tran vtune_first avg v(vtune) from=4u to=5u
-meas tran vtune_last avg v(vtune) from=5u to=6u
+tran 0.5n 2u 0 1n
+meas tran vtune_held find v(vtune) at=2n
+meas tran vtune_first avg v(vtune) from=1u to=1.5u
+meas tran vtune_last avg v(vtune) from=1.5u to=2u
 let vtune_drift_mv = abs(vtune_last - vtune_first) * 1000
-print vtune_drift_mv
+let vtune_settle_mv = (vtune_last - vtune_held) * 1000
+print vtune_drift_mv vtune_settle_mv
 
 * an unsettled loop gives no figures, so that the sample counts as not measured
-if vtune_drift_mv > 0.5
-  echo "the loop had not settled: vtune moved more than 0.5 mV in its last microsecond"
+if vtune_drift_mv > 0.25
+  echo "the loop had not settled: vtune moved more than 0.25 mV between the last two half-microseconds"
   quit 1
 end
 
 * CORE AT THE SETTLED TUNING VOLTAGE
 alter vcore dc = vtune_last
-alter vhold dc = 1
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
 print offset_mv

@@ -45,7 +45,7 @@ op
 let reference = v(v1) - v(v2)
 set reference = "$&reference"
 alter vdiff dc = $reference
-dc vx 0 1 0.0025
+dc vx 0 1 0.005
 let gm = (i(voutp) - i(voutn)) / $reference
 let vt = v(vtune)
 let lngm = ln(gm)
