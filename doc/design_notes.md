@@ -52,3 +52,10 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Tuning ceiling.** With the triode devices at W=6 the replica reached 1.08 times its target at ss_hot with vtune at VDD - 0.2 V. They are W=7 (1.24 in a one-cell sweep against the corner's own target), which raises S at ff_cold from 4.6 to 5.4 per V.
 - **Wire loads inside the drawn cell.** The transconductor leaf carried 3 fF and 1 fF ideal capacitors on internal nodes, which LVS would refuse once the cell is drawn. They are gone: they were a few fF against hundreds of fF of device capacitance on the same nodes. The estimates of the lines that cross the filter now sit at the SPICE levels (`rapgmc_core`, `rapgmc_tuning`), and the drawn block's own nodes get their wiring from the extraction.
 - **Phase lead at ff, 85 C, 1.62 V.** The gate resistors take a nearly fixed 1.3 to 2.0 degrees off the lead of Gm at 20 MHz, but without them the lead runs from 1.4 degrees (ss_cold) to 6.9 degrees (ff, 85 C, 1.62 V) in two-port runs of one cell at each corner's lock, so the 20 MHz cutoff falls to 16.8 MHz and the 10 MHz one to 9.2 MHz there (`core_ac`, extracted block). Shorter triode devices (L=1 or L=1.5 at the same W/L) did not move it. Tails of half the area at the same W/L (W=30 L=2) brought it to 2.1 degrees, which points at the tails sitting near triode at that crossing, where their gate capacitance lands on the source nodes. That change also needs the vbn mirror at L=2 and costs tail matching, so it is not made yet, and the crossing stays listed.
+
+## The drawn block in the whole filter
+
+- **Simulation time of the extraction.** Magic writes each finger of a drawn transistor as a device of its own, so the extracted rapgmc_bq1r holds 392 transistors where its schematic holds 154, and a whole-IP transient spent 3.4 times as long in model evaluation as on the schematic (0.3 us of the `mismatch` deck at tt: 18.2 s against 7.1 s). A CI run took 73 minutes. `make extract` now runs Magic's extraction through `signoff extract` and `layout/merge_fingers.py` writes the fingers of each device as one device of nf fingers with the total width and the summed junction areas, as the schematic writes it, so that the kit's mismatch model draws one value from the whole area. The same 0.3 us take 7.6 s, and `core_ac` at tt reads 10.09 MHz and 20.06 MHz on both netlists.
+- **Mismatch samples.** Each `mismatch` sample ran the loop's whole start-up, 6 us of the IP, about 11 minutes on the extracted block, and one of the first ten samples of a CI run stopped on a time step too small at 4.9 us. The operating point is now taken with each replica output held to vcmr by a bench switch of the calibrated 2.5 kOhm, which puts it at the sample's own lock; the switches open at 2 ns and the clocked resistors settle the rest (about 3 mV of vtune at tt) within the 2 us run. A sample takes about a minute.
+- **Loop margin at ff_cold.** With this corner's Rs (2.80 kOhm, from a clocked run of rapgmc_scr in the same deck) and a 10 ns delay for the sampling, `loop_ac` reads 54 degrees at ff_cold (UGF 1.28 MHz), 65 at ss_cold, 72 at tt and 81 at ss_hot, and the clock step overshot by 15.2 % at ff_cold on the extracted block. A zero resistor in series with the hold capacitor was tried: 12 kOhm gave 74 degrees at ff_cold in a deck run and a 0.6 % overshoot, but a slow doublet tail at ss_hot (5.08 us of start-up against 5 us) and an oscillation of vtune of about 30 mV with a period near 3 us at ss_cold (`startup`, extracted). The resistor is now about 5 kOhm: 64 degrees at ff_cold (UGF 1.31 MHz) to 85 degrees at ss_hot in `loop_ac`, and in `startup` on the extracted block a clock-step overshoot of 6.9 % at ff_cold and start-up within 3.52 us (tt), 3.62 us (ss_cold), 4.84 us (ss_hot) and 3.26 us (ff_cold).
+- **Common mode of the drawn cells.** In the running filter the extracted cells of the first biquad sit 5 mV to 8 mV lower than the schematic cells of the second biquad (`startup` at tt, ss_hot, ss_cold, ff_cold: -4.9, -7.8, -10.3 and -3.2 mV from vcm against +0.7, -1.2, -2.0 and +1.7 mV). At an operating point of the same netlist the difference is only 1.7 mV (ff_cold: +1.2 against +2.9 mV), and in those operating points vcm sits 17.6 mV lower than in the start-up transient at ff_cold, with v1 - v2 10 % smaller, which points at the reference current taking a different value in the transient than at the operating point of the same deck. The cause is not found; `node_common_mode` and `replica_common_mode` stay on the pending list.
