@@ -139,34 +139,38 @@ C {lab_pin.sym} 1400 -30 0 0 {name=l79 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1400 30 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {wire load estimate} 1430 -20 0 0 0.2 0.2 {}
 T {VBP TRIM} 1800 -800 0 0 0.2 0.2 {}
-T {A half cell at 42 uA, with its input at vcm and its tail on vbn, sets the
-fixed loads to exactly 0.70 of the tails. Its output drives a follower that
-returns the excess sink current into vbp. The vbp diode keeps the line
-impedance, so the follower only trims the last few percent.} 1800 -760 0 0 0.2 0.2 {}
+T {A copy of one side of a cell at balance sets vbp: its fixed load, cascode,
+input device and tail, and its common-mode loads driven by a copy of the
+CMFB with both sense pairs at vcm. Fixed and common-mode loads together then
+carry the tail current when a cell sits at vcm, so no cell needs a CMFB
+error to balance. Every copy has the drawn cell's finger widths, since the
+models bin on them. Its output drives a follower that returns the excess
+sink current into vbp. The vbp diode keeps the line impedance, so the
+follower only trims the last few percent.} 1800 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=M20 L=4 W=84 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -630 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -570 0 0 {name=l82 sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 1980 -600 0 0 {name=l83 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -600 0 0 {name=l84 sig_type=std_logic lab=vdd}
 T {fixed load copy} 2050 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=M21 L=0.5 W=28 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=M21 L=0.5 W=40 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l85 sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 2020 -370 0 0 {name=l86 sig_type=std_logic lab=replica_out}
-C {lab_pin.sym} 1980 -400 0 0 {name=l87 sig_type=std_logic lab=vbp_cascode}
+C {lab_pin.sym} 1980 -400 0 0 {name=l87 sig_type=std_logic lab=trim_vcas}
 C {lab_pin.sym} 2020 -400 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {cascode at 1.5 uA/um} 2050 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M22 L=0.5 W=21 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cascode copy, gate on the cells' own cascode bias} 2050 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M22 L=0.5 W=30 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 0 {name=l89 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 2020 -170 0 0 {name=l90 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 1980 -200 0 0 {name=l91 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2020 -200 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {input device copy, 2 uA/um like the cells} 2050 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M23 L=4 W=42 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input device copy} 2050 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M23 L=4 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l93 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 2020 30 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l95 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2020 0 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {tail copy at the tails' own VDS} 2050 -20 0 0 0.2 0.2 {}
+T {tail copy at the tails' own VDS, 60 uA} 2050 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -400 0 0 {name=M24 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 -370 0 0 {name=l98 sig_type=std_logic lab=vbp}
@@ -367,3 +371,79 @@ C {lab_pin.sym} 5520 -230 0 0 {name=l196 sig_type=std_logic lab=csw}
 C {lab_pin.sym} 5520 -170 0 0 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5480 -200 0 0 {name=l198 sig_type=std_logic lab=range}
 C {lab_pin.sym} 5520 -200 0 0 {name=l199 sig_type=std_logic lab=vss}
+T {VBP TRIM, COMMON-MODE COPY} 5000 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 -600 0 0 {name=M50 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5020 -630 0 0 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 -570 0 0 {name=l301 sig_type=std_logic lab=replica_drain}
+C {lab_pin.sym} 4980 -600 0 0 {name=l302 sig_type=std_logic lab=trim_cmfb}
+C {lab_pin.sym} 5020 -600 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {fast common-mode load copy} 5050 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -600 0 0 {name=M51 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5420 -630 0 0 {name=l304 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 -570 0 0 {name=l305 sig_type=std_logic lab=replica_drain}
+C {lab_pin.sym} 5380 -600 0 0 {name=l306 sig_type=std_logic lab=trim_cmfb}
+C {lab_pin.sym} 5420 -600 0 0 {name=l307 sig_type=std_logic lab=vdd}
+T {slow common-mode load copy} 5450 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -600 0 0 {name=M52 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5820 -630 0 0 {name=l308 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5820 -570 0 0 {name=l309 sig_type=std_logic lab=trim_cd}
+C {lab_pin.sym} 5780 -600 0 0 {name=l310 sig_type=std_logic lab=trim_cmfb}
+C {lab_pin.sym} 5820 -600 0 0 {name=l311 sig_type=std_logic lab=vdd}
+T {CMFB mirror input copy} 5850 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6200 -600 0 0 {name=M53 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6220 -630 0 0 {name=l312 sig_type=std_logic lab=trim_cd}
+C {lab_pin.sym} 6220 -570 0 0 {name=l313 sig_type=std_logic lab=trim_cmfb}
+C {lab_pin.sym} 6180 -600 0 0 {name=l314 sig_type=std_logic lab=trim_vcas}
+C {lab_pin.sym} 6220 -600 0 0 {name=l315 sig_type=std_logic lab=vdd}
+T {CMFB mirror cascode copy} 6250 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 -400 0 0 {name=M54 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5020 -430 0 0 {name=l316 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 -370 0 0 {name=l317 sig_type=std_logic lab=trim_dump}
+C {lab_pin.sym} 4980 -400 0 0 {name=l318 sig_type=std_logic lab=trim_dump}
+C {lab_pin.sym} 5020 -400 0 0 {name=l319 sig_type=std_logic lab=vdd}
+T {dummy diode copy} 5050 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -400 0 0 {name=M55 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -430 0 0 {name=l320 sig_type=std_logic lab=trim_cmfb}
+C {lab_pin.sym} 5420 -370 0 0 {name=l321 sig_type=std_logic lab=trim_ta}
+C {lab_pin.sym} 5380 -400 0 0 {name=l322 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 5420 -400 0 0 {name=l323 sig_type=std_logic lab=vss}
+T {sense copies, both gates of each pair on vcm} 5450 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -400 0 0 {name=M56 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -430 0 0 {name=l324 sig_type=std_logic lab=trim_dump}
+C {lab_pin.sym} 5820 -370 0 0 {name=l325 sig_type=std_logic lab=trim_ta}
+C {lab_pin.sym} 5780 -400 0 0 {name=l326 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 5820 -400 0 0 {name=l327 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 -400 0 0 {name=M57 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6220 -430 0 0 {name=l328 sig_type=std_logic lab=trim_cmfb}
+C {lab_pin.sym} 6220 -370 0 0 {name=l329 sig_type=std_logic lab=trim_tb}
+C {lab_pin.sym} 6180 -400 0 0 {name=l330 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 6220 -400 0 0 {name=l331 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -200 0 0 {name=M58 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -230 0 0 {name=l332 sig_type=std_logic lab=trim_dump}
+C {lab_pin.sym} 5020 -170 0 0 {name=l333 sig_type=std_logic lab=trim_tb}
+C {lab_pin.sym} 4980 -200 0 0 {name=l334 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 5020 -200 0 0 {name=l335 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -200 0 0 {name=M59 L=4 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -230 0 0 {name=l336 sig_type=std_logic lab=trim_ta}
+C {lab_pin.sym} 5420 -170 0 0 {name=l337 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5380 -200 0 0 {name=l338 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5420 -200 0 0 {name=l339 sig_type=std_logic lab=vss}
+T {sense tail copy, 12 uA} 5450 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -200 0 0 {name=M60 L=4 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -230 0 0 {name=l340 sig_type=std_logic lab=trim_tb}
+C {lab_pin.sym} 5820 -170 0 0 {name=l341 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5780 -200 0 0 {name=l342 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5820 -200 0 0 {name=l343 sig_type=std_logic lab=vss}
+T {sense tail copy, 12 uA} 5850 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6200 -200 0 0 {name=M61 L=2.6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6220 -230 0 0 {name=l344 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6220 -170 0 0 {name=l345 sig_type=std_logic lab=trim_vcas}
+C {lab_pin.sym} 6180 -200 0 0 {name=l346 sig_type=std_logic lab=trim_vcas}
+C {lab_pin.sym} 6220 -200 0 0 {name=l347 sig_type=std_logic lab=vdd}
+T {cascode bias copy, 3 uA} 6250 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=M62 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -30 0 0 {name=l348 sig_type=std_logic lab=trim_vcas}
+C {lab_pin.sym} 5020 30 0 0 {name=l349 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 0 0 0 {name=l350 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5020 0 0 0 {name=l351 sig_type=std_logic lab=vss}
+T {cascode bias sink copy} 5050 -20 0 0 0.2 0.2 {}

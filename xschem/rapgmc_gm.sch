@@ -14,24 +14,24 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=inp}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=inn}
 C {opin.sym} -400 320 0 0 {name=p9 lab=outp}
 C {opin.sym} -400 360 0 0 {name=p10 lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=30 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=30 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input pair, 15 um2: its 40 fF input and 48 fF output sit on the smallest node} -40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.5 W=30 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input pair, 15 um2: its 40 fF input and 48 fF output sit on the smallest node; four fingers of 7.5 um as drawn, since the models bin on finger width} -40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.5 W=30 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=4 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=4 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {split tails, 60 uA, 240 um2 each} 360 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=4 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {split tails, 60 uA, 240 um2 each, four fingers of 15 um as drawn} 360 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=4 W=60 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=vss}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 220 370 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 400 0 0 {name=l38 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 220 430 0 0 {name=l39 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 220 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=M11 L=0.5 W=40 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=M11 L=0.5 W=40 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l41 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 380 400 0 0 {name=l42 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 420 430 0 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {load cascode, same density as M14} 360 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=M12 L=0.5 W=40 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {load cascode, same density as M14, five fingers of 8 um as drawn} 360 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=M12 L=0.5 W=40 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l45 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 580 400 0 0 {name=l46 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 620 430 0 0 {name=l47 sig_type=std_logic lab=outp}
@@ -118,13 +118,13 @@ C {lab_pin.sym} 420 770 0 0 {name=l73 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 380 800 0 0 {name=l74 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 830 0 0 {name=l75 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 420 800 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M20 L=4 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M20 L=4 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l77 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 580 800 0 0 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 830 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {sense tails, 12 uA each} 560 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M21 L=4 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sense tails, 12 uA each, two fingers of 6 um as drawn} 560 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M21 L=4 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l81 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 780 800 0 0 {name=l82 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 830 0 0 {name=l83 sig_type=std_logic lab=vss}
