@@ -10,7 +10,7 @@ rapgmc_dda up and down currents, Gm, offset and balance over the output range
 .control
 set num_threads=1
 save vtune v1 v2 vsup#branch vhold#branch @c.xdda.xc1.c1[i]
-let vtop = vsupply - 0.3
+let vtop = vsupply - 0.2
 set vtop = "$&vtop"
 
 * BALANCE AT MID RANGE

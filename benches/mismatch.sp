@@ -20,14 +20,19 @@ vcore vcore 0 dc 0.9
 
 * LOOP HELD FOR THE OPERATING POINT
 * At time zero both clock phases are low and the switched-capacitor resistors are open, so the
-* operating point would leave the replica's outputs floating. Each is held by a switch of 2.5 kOhm
-* (the cycle mean to which Cs is calibrated at tt, the only corner of this bench) to vcmr, which puts
-* the operating point at the lock that this sample's mismatch gives; the switches open at 2 ns and
-* the clocked resistors take over, so that the transient only settles what they add.
+* operating point would leave the replica's outputs floating. Each is held to vcmr by a switch of
+* 2440 ohm, which puts the operating point at the lock that this sample's mismatch gives; the
+* switches open at 2 ns and the clocked resistors take over, so that the transient only settles
+* what they add. Held at 2.5 kOhm (the cycle mean to which Cs is calibrated at tt, the only corner
+* of this bench) the clocked loop then rose by 8.6 mV to 10.6 mV of vtune (30 samples at tt, with
+* the earlier half-cell vbp trim) and by 9.25 mV to 9.36 mV (two samples with this bias), about 2.5 %
+* of Gm at 2.67 per V, so the replica behind the switched resistors settles as if it drove 2.44 kOhm. The opening of the switches still starts a
+* slow tail of about 1.5 mV, which moved vtune by 0.27 mV to 0.32 mV between the quarter-microseconds
+* before 1.5 us (two samples), so the run stays 2 us long.
 vheld held 0 pwl(0 1 2n 1 2.2n 0)
 sheldp v0p vcmr held 0 sheld
 sheldn v0n vcmr held 0 sheld
-.model sheld sw vt=0.5 vh=0.1 ron=2500 roff=1e12
+.model sheld sw vt=0.5 vh=0.1 ron=2440 roff=1e12
 
 * DRIVER AND LOAD
 bdrvp drvp 0 v = v(vcm)

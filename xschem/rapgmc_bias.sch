@@ -144,9 +144,11 @@ input device and tail, and its common-mode loads driven by a copy of the
 CMFB with both sense pairs at vcm. Fixed and common-mode loads together then
 carry the tail current when a cell sits at vcm, so no cell needs a CMFB
 error to balance. Every copy has the drawn cell's finger widths, since the
-models bin on them. Its output drives a follower that returns the excess
-sink current into vbp. The vbp diode keeps the line impedance, so the
-follower only trims the last few percent.} 1800 -760 0 0 0.2 0.2 {}
+models bin on them. A differential pair compares the copy's output with
+vcm and returns the excess sink current into vbp through a PMOS mirror, so
+the copy's output sits within about 50 mV of vcm and its cascode sees the
+cells' own bias. The vbp diode keeps the line impedance, so the pair only
+trims the last few percent.} 1800 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=M20 L=4 W=84 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -630 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -570 0 0 {name=l82 sig_type=std_logic lab=replica_drain}
@@ -156,9 +158,9 @@ T {fixed load copy} 2050 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=M21 L=0.5 W=40 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l85 sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 2020 -370 0 0 {name=l86 sig_type=std_logic lab=replica_out}
-C {lab_pin.sym} 1980 -400 0 0 {name=l87 sig_type=std_logic lab=trim_vcas}
+C {lab_pin.sym} 1980 -400 0 0 {name=l87 sig_type=std_logic lab=vbp_cascode}
 C {lab_pin.sym} 2020 -400 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {cascode copy, gate on the cells' own cascode bias} 2050 -420 0 0 0.2 0.2 {}
+T {cascode copy on vbp_cascode, itself a copy of the cells' cascode bias} 2050 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M22 L=0.5 W=30 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 0 {name=l89 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 2020 -170 0 0 {name=l90 sig_type=std_logic lab=replica_tail}
@@ -172,16 +174,15 @@ C {lab_pin.sym} 1980 0 0 0 {name=l95 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2020 0 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {tail copy at the tails' own VDS, 60 uA} 2050 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -400 0 0 {name=M24 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 -430 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -370 0 0 {name=l98 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2420 -430 0 0 {name=l97 sig_type=std_logic lab=trim_mirror}
+C {lab_pin.sym} 2420 -370 0 0 {name=l98 sig_type=std_logic lab=trim_pair_tail}
 C {lab_pin.sym} 2380 -400 0 0 {name=l99 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 2420 -400 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {trim follower, 2 to 8 uA in weak inversion,
-holds replica_out near vcm} 2450 -420 0 0 0.2 0.2 {}
+T {trim pair, replica_out against vcm} 2450 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=C10 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -230 0 0 {name=l101 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 2400 -230 0 0 {name=l101 sig_type=std_logic lab=replica_zero}
 C {lab_pin.sym} 2400 -170 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {trim loop compensation, 0.5 pF} 2430 -220 0 0 0.2 0.2 {}
+T {trim loop compensation, 0.5 pF and a 75 kOhm zero} 2430 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l103 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 2420 30 0 0 {name=l104 sig_type=std_logic lab=vss}
@@ -393,7 +394,7 @@ T {CMFB mirror input copy} 5850 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6200 -600 0 0 {name=M53 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6220 -630 0 0 {name=l312 sig_type=std_logic lab=trim_cd}
 C {lab_pin.sym} 6220 -570 0 0 {name=l313 sig_type=std_logic lab=trim_cmfb}
-C {lab_pin.sym} 6180 -600 0 0 {name=l314 sig_type=std_logic lab=trim_vcas}
+C {lab_pin.sym} 6180 -600 0 0 {name=l314 sig_type=std_logic lab=vbp_cascode}
 C {lab_pin.sym} 6220 -600 0 0 {name=l315 sig_type=std_logic lab=vdd}
 T {CMFB mirror cascode copy} 6250 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 -400 0 0 {name=M54 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -435,15 +436,31 @@ C {lab_pin.sym} 5820 -170 0 0 {name=l341 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5780 -200 0 0 {name=l342 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 5820 -200 0 0 {name=l343 sig_type=std_logic lab=vss}
 T {sense tail copy, 12 uA} 5850 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6200 -200 0 0 {name=M61 L=2.6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 6220 -230 0 0 {name=l344 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 6220 -170 0 0 {name=l345 sig_type=std_logic lab=trim_vcas}
-C {lab_pin.sym} 6180 -200 0 0 {name=l346 sig_type=std_logic lab=trim_vcas}
-C {lab_pin.sym} 6220 -200 0 0 {name=l347 sig_type=std_logic lab=vdd}
-T {cascode bias copy, 3 uA} 6250 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=M62 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5020 -30 0 0 {name=l348 sig_type=std_logic lab=trim_vcas}
-C {lab_pin.sym} 5020 30 0 0 {name=l349 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4980 0 0 0 {name=l350 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 5020 0 0 0 {name=l351 sig_type=std_logic lab=vss}
-T {cascode bias sink copy} 5050 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -400 0 0 {name=M63 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -430 0 0 {name=l400 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 -370 0 0 {name=l401 sig_type=std_logic lab=trim_pair_tail}
+C {lab_pin.sym} 2780 -400 0 0 {name=l402 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2820 -400 0 0 {name=l403 sig_type=std_logic lab=vss}
+T {trim pair, reference side} 2850 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=M64 L=4 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -230 0 0 {name=l404 sig_type=std_logic lab=trim_pair_tail}
+C {lab_pin.sym} 2820 -170 0 0 {name=l405 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2780 -200 0 0 {name=l406 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2820 -200 0 0 {name=l407 sig_type=std_logic lab=vss}
+T {trim pair tail, 20 uA, covers the 5 to 11 uA that vbp needs} 2850 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M65 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l408 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 30 0 0 {name=l409 sig_type=std_logic lab=trim_mirror}
+C {lab_pin.sym} 2780 0 0 0 {name=l410 sig_type=std_logic lab=trim_mirror}
+C {lab_pin.sym} 2820 0 0 0 {name=l411 sig_type=std_logic lab=vdd}
+T {trim mirror} 2850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 200 0 0 {name=M66 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 0 {name=l412 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 230 0 0 {name=l413 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2780 200 0 0 {name=l414 sig_type=std_logic lab=trim_mirror}
+C {lab_pin.sym} 2820 200 0 0 {name=l415 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2400 200 0 0 {name=R12 W=0.35 L=80 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 2400 170 0 0 {name=l416 sig_type=std_logic lab=replica_zero}
+C {lab_pin.sym} 2400 230 0 0 {name=l417 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 2380 200 0 0 {name=l418 sig_type=std_logic lab=vss}
+T {trim loop zero; 70 degrees or more of trim-loop margin at every corner} 2430 180 0 0 0.2 0.2 {}
