@@ -158,9 +158,9 @@ showed.
        (Rs 2258 ohm at ss_hot, 2802 ohm at ff_cold). At ss_hot the ceiling ratio against the corner's own target
        is 1.10, not 1.22, and ``loop_ac``'s crossover is 0.26 MHz, not 0.31 MHz.
      - medium
-     - The bench now scales the target with a reference MIM's capacitance at the corner. Against it the ss_hot
-       ceiling is 1.08, which stays listed as unmet: triode devices of 6.6 um give 1.16 but raise S at ff_cold
-       from 4.1 to 5.3 per V, and the clock-step overshoot at ff_cold is already 12 % of the 15 % allowed.
+     - The bench scales the target with a reference MIM's capacitance at the corner. Against it the ss_hot
+       ceiling was 1.08 with W=6 triode devices. They are W=7, which gives 1.24 on the drawn cell, and the zero
+       resistor of FR3 keeps the clock-step overshoot at ff_cold within its limit.
      - ``tuning_range`` (row ``tuning_ceiling``) at every corner and the crossings.
    * - R6
      - The chord error reaches 1.81 % at the ff 85 C 1.62 V crossing, above 1.5 % (1.64 % in the recorded
@@ -172,8 +172,9 @@ showed.
      - vtune itself carries 17 mV to 20 mV peak to peak, mostly an 11 mV spike at each phi1 edge, against the
        1 mV ripple budget; the core's filtered line carries 0.22 mV to 0.34 mV.
      - low
-     - The budget applies to the core's gates, which the RC keeps within it; only the replica sees the spike.
-     - A ripple row on the core's tuning line is still to be added.
+     - The budget applies to the core's gates, which the RC (now ``rapgmc_tline``) keeps within it; only the
+       replica sees the spike.
+     - None yet; a ripple row on the core's tuning line is listed as ``vtune-ripple``.
 
 Review of the first cut
 -----------------------
@@ -195,9 +196,12 @@ column are from the first cut; the fix column says what the design does now and 
      - The replica's inputs sat on vcm while the core nodes sat -2.05 mV (ss_cold) to +1.07 mV (ff_cold) from
        it, so the core's Gm sat 1 % to 2 % off the replica's, which the loop cannot see.
      - medium
-     - Tried and removed: a common-mode reference cell for the v1/v2 string cancelled the systematic difference
-       but added 3.4 mV sigma of its own (20 seeds) and took the cutoff sigma to 2.8 % (6 samples). The replica's
-       inputs sit on vcm, and the difference is held at 2 mV. Cause and next step in the design notes.
+     - Removed at its cause. The schematic now carries the drawn finger widths (the layout's tails, cascodes
+       and sense tails had others, which put the extracted cells 5 mV lower at tt), and vbp is trimmed from a
+       full-size copy of one side of a cell at balance, CMFB included, whose output a pair holds near vcm. At an
+       operating point every core node sits within 0.5 mV of vcm at the four corners and seven crossings, and
+       the replica's inputs sit on vcm. An earlier try, a common-mode reference cell for the v1/v2 string,
+       added 3.4 mV sigma of its own and was removed (design notes).
      - ``startup`` (row ``replica_common_mode``, last microsecond before the clock step, every corner);
        ``multitone_low`` and ``multitone_high`` at ff_cold.
    * - FR2
@@ -214,12 +218,18 @@ column are from the first cut; the fix column says what the design does now and 
      - ``loop_ac`` took one Rs at every corner, hung the core's gates on vtune without the tuning-line RC, left out
        the sampled pole and the half-cycle delay, and read only the first crossing; ff_cold lands near 61 degrees.
      - high
-     - See the loop's entries below.
-     - ``loop_ac`` (row ``loop_margin``).
+     - Rebuilt on ``rapgmc_core``, ``rapgmc_dda``, ``rapgmc_tline`` and ``rapgmc_scr``: each corner's Rs is
+       measured in the same deck by a clocked ``rapgmc_scr``, the mean resistors act through a 10 ns delay,
+       the shunt capacitance is the block's own with its switches open, and every 0 dB crossing counts. It read
+       54 degrees at ff_cold, so the loop was mended with a 5 kOhm resistor in series with the hold capacitor
+       (LOOPFIG).
+     - ``loop_ac`` (row ``loop_margin``, every corner).
    * - FR4
      - 4.78 us of the 5 us start-up after a supply ramp at ss_hot, before extraction.
      - high
-     - See the loop's entries below.
+     - Not met as aimed. With the extracted block and the zero resistor of FR3, STARTFIG The 4 us aim is
+       listed. The clock-step overshoot at ff_cold is STEPFIG, within the 10 % aim. A hold capacitor at 0 V with
+       the triode devices off is one of the two start states, and the loop leaves it at every corner.
      - ``startup`` from both start states at every corner.
    * - FR5
      - At ss_hot the core's load cascode had 5 mV above Vdsat and the replica's was in triode; Gm rout fell to
@@ -231,8 +241,9 @@ column are from the first cut; the fix column says what the design does now and 
    * - FR6
      - With enable low and the clock running the IP drew 117 uA, vcm fell to 52 mV and the outputs floated.
      - medium
-     - See the loop's entries below.
-     - Row on the disabled supply current at tt from a transient.
+     - Not built: the clock path is not gated by enable yet, and the disabled state is not in the datasheet.
+       Listed as ``disabled-state``.
+     - None yet; the row on the disabled supply current at tt comes with the gating.
    * - FR7
      - Seven of eleven one-line slips of ``benches/measure.py`` passed its tests; ``settle_time`` returned 0 for a
        loop that never starts.
@@ -267,14 +278,15 @@ column are from the first cut; the fix column says what the design does now and 
      - ``chord_error`` missed at the ff 85 C 1.62 V crossing unlisted, the ``tuning_ceiling`` line quoted a stale S,
        the ripple line quoted unrecorded runs, and the ceiling was read at VDD - 0.2 V.
      - medium
-     - Triode devices of W=7 reach 1.24 times the target at ss_hot in a one-cell sweep; the ceiling row and the
-       pending list are rewritten with the loop's entries below.
-     - ``tuning_range`` at every corner and crossing.
+     - Triode devices of W=7 reach 1.24 times the target at ss_hot on the drawn cell. The ceiling is read at
+       vtune = VDD - 0.2 V, the top of the range over which the loop amplifier holds balance (within 0.05 mV at
+       every corner, ``dda_updown``), which its own row now holds. The pending list names only what fails.
+     - ``tuning_range`` (row ``tuning_ceiling``) and ``dda_updown`` (row ``dda_balance_top``) at every corner.
    * - FR12
      - From vdd to the output common mode the core peaked near 0 dB between 4 MHz and 7 MHz.
      - medium
-     - See the loop's entries below.
-     - AC run from vdd to the output common mode at every corner, with a row on its peak.
+     - Not built: the shared bias path has not been found or damped. Listed as ``supply-common-mode``.
+     - None yet; the AC run from vdd to the output common mode with a row on its peak comes with the fix.
    * - FR13
      - vtune, vtunec, vcm, vbn and vbp crossed the filter with no wire estimate, and the plain NMOS tree and the
        20 pF grounded hold capacitor were departed from without a stated reason.
@@ -334,3 +346,59 @@ in CI.
      - ``cmfb`` instantiates ``rapgmc_core`` and steps its vcm pin; the extracted ``rapgmc_bq1r`` is what it
        simulates (its run's cells begin with the extracted netlist).
      - ``cmfb`` at every corner with the extracted block.
+
+Review of the vbp trim
+----------------------
+
+The trim from a copy of a cell at balance is a change of the bias block, so a reviewer who had no part in it
+worked cases through it with operating points, AC runs and short transients of the whole IP with the loop held,
+at the corners and at crossings of supply, temperature and passives. The table keeps what they showed; the fix
+column says what the design does now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - TR1
+     - The copy's output sat at vbp plus the follower's VGS, 0.19 V below to 0.48 V above vcm, and the core nodes
+       sat up to +3.4 mV from vcm at ss, 85 C, 1.98 V with low passives (+3.2 mV at ff, 85 C, 1.98 V).
+     - high
+     - A pair on a 20 uA tail compares the copy's output with vcm and drives vbp through a PMOS mirror. The
+       copy's output sits within 53 mV of vcm and every core node within 0.5 mV of it, at those points too.
+     - Operating points at the four corners and seven crossings (design notes); ``startup`` (row
+       ``node_common_mode``) at every corner.
+   * - TR2
+     - The trim loop had 27 degrees of margin at ff_cold (UGF 7.2 MHz), and a 2 uA step drawn from vbp overshot
+       by 50 %.
+     - medium
+     - A 75 kOhm zero in series with the 0.5 pF compensation capacitor: 67 to 78 degrees at tt, ss_cold, ff_cold
+       and ff 85 C 1.62 V.
+     - AC runs of the trim loop broken at the pair's input (recorded in the design notes, not in CI).
+   * - TR3
+     - After enable the copy's output jumps to about 1.55 V for a few hundred nanoseconds, then falls below vcm
+       before it settles.
+     - low
+     - No resting state other than the intended one was found at any corner tried; start-up is held by
+       ``startup``.
+     - ``startup`` at every corner from both start states.
+   * - TR4
+     - With enable low vbp sits at vdd, the copy's output at vss, and every copy draws under 2 nA.
+     - none
+     - None needed.
+     - The review's operating points.
+   * - TR5
+     - The follower's comment gave 2 to 8 uA in weak inversion; it carried 4.3 uA to 10.7 uA in moderate inversion.
+     - low
+     - The follower is gone; the pair's tail is sized for the 5 uA to 11 uA that vbp needs.
+     - Reading of the schematic.
+   * - TR6
+     - The copy's cascode had a bias copy of its own (3 uA) identical to the vbp line's cascode bias, and a comment
+       said that no cell needs a CMFB error, which held only with the copy at vcm.
+     - low
+     - The copy's cascodes sit on vbp_cascode, the duplicate is removed, and the comments say what the trim does.
+     - Reading of the schematic.
