@@ -27,18 +27,18 @@ CORNERS := tt ss_cold ss_hot ff_cold
 CROSSINGS := "--corner ff_cold --at temp=85 --at vdd=1.62" "--corner ss_cold --at vdd=1.98"
 RECORD := grep -v '^Not a sign-off'
 
-review: netlist
+review: netlist extract
 	@mkdir -p doc/runs
 	for bench in $(REVIEW_BENCHES); do \
-	  { echo "# written by make review from the schematic netlists"; \
+	  { echo "# written by make review from the netlists of signoff/rapgmc.toml, rapgmc_bq1r extracted"; \
 	    for corner in $(CORNERS); do $(SIM) $$bench --corner $$corner --out build/signoff/review; done; \
 	    for crossing in $(CROSSINGS); do $(SIM) $$bench $$crossing --out build/signoff/review; done; \
 	  } | $(RECORD) > doc/runs/$$bench.txt; \
 	done
-	{ echo "# written by make review from the schematic netlists"; \
+	{ echo "# written by make review from the netlists of signoff/rapgmc.toml, rapgmc_bq1r extracted"; \
 	  $(SIM) gm_offset dda_offset --corner tt --out build/signoff/review; \
 	  } | $(RECORD) > doc/runs/offset.txt
-	{ echo "# written by make review from the schematic netlists"; \
+	{ echo "# written by make review from the netlists of signoff/rapgmc.toml, rapgmc_bq1r extracted"; \
 	  $(SIM) thd multitone_low --corner ff_cold --at incm=0.005 --out build/signoff/review; \
 	  $(SIM) thd multitone_low --corner ff_cold --at incm=-0.005 --out build/signoff/review; \
 	  } | $(RECORD) > doc/runs/input_common_mode.txt
@@ -50,9 +50,9 @@ CROSSING_BENCHES := scr_cal tuning_range dda_updown bias_op loop_ac core_ac cmfb
 
 crossings: $(CROSSING_CORNERS:%=doc/runs/crossing_%.txt)
 
-doc/runs/crossing_%.txt: netlist
+doc/runs/crossing_%.txt: netlist extract
 	@mkdir -p $(@D)
-	{ echo "# written by make crossings from the schematic netlists"; \
+	{ echo "# written by make crossings from the netlists of signoff/rapgmc.toml, rapgmc_bq1r extracted"; \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/signoff/crossings_$*; \
 	} | $(RECORD) > $@
 

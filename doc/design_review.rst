@@ -210,8 +210,9 @@ column are from the first cut; the fix column says what the design does now and 
      - high
      - The cause was mostly a 2.5 degree lead of Gm at 20 MHz from the source nodes, cancelled by 5.5 kOhm gate
        resistors, and banks set by two global trims, now fitted section by section from the cell's measured
-       admittances. ``core_ac`` at tt: 0.50 % and 0.94 % of delay variation, -14.06 dB and -14.21 dB at twice
-       the cutoff (prototype -14.02 dB).
+       admittances. ``core_ac`` at tt with the extracted block: 0.56 % and 1.29 % of delay variation, -14.09 dB
+       and -14.28 dB at twice the cutoff (prototype -14.02 dB). The 20 MHz range reaches 3.40 % at ss_cold and
+       3.20 % at ss_hot, because the lead follows the corners; that miss is listed.
      - ``core_ac`` at every corner (rows ``core_delay_low``, ``core_delay_high`` at 2 %, ``core_stopband_low``,
        ``core_stopband_high`` at -13 dB).
    * - FR3
@@ -222,13 +223,14 @@ column are from the first cut; the fix column says what the design does now and 
        measured in the same deck by a clocked ``rapgmc_scr``, the mean resistors act through a 10 ns delay,
        the shunt capacitance is the block's own with its switches open, and every 0 dB crossing counts. It read
        54 degrees at ff_cold, so the loop was mended with a 5 kOhm resistor in series with the hold capacitor
-       (LOOPFIG).
+       (64 degrees at ff_cold to 85 degrees at ss_hot, one crossing at every corner).
      - ``loop_ac`` (row ``loop_margin``, every corner).
    * - FR4
      - 4.78 us of the 5 us start-up after a supply ramp at ss_hot, before extraction.
      - high
-     - Not met as aimed. With the extracted block and the zero resistor of FR3, STARTFIG The 4 us aim is
-       listed. The clock-step overshoot at ff_cold is STEPFIG, within the 10 % aim. A hold capacitor at 0 V with
+     - Not met as aimed. With the extracted block and the zero resistor of FR3, start-up takes at most 3.96 us
+       from enable and 4.86 us after a supply ramp, both at ss_hot. The 4 us aim is
+       listed. The clock-step overshoot at ff_cold is 6.8 %, within the 10 % aim. A hold capacitor at 0 V with
        the triode devices off is one of the two start states, and the loop leaves it at every corner.
      - ``startup`` from both start states at every corner.
    * - FR5
@@ -388,7 +390,7 @@ column says what the design does now.
      - ``startup`` at every corner from both start states.
    * - TR4
      - With enable low vbp sits at vdd, the copy's output at vss, and every copy draws under 2 nA.
-     - none
+     - info
      - None needed.
      - The review's operating points.
    * - TR5

@@ -1,6 +1,6 @@
 # rapgmc datasheet
 
-rapgmc is a fifth-order differential Gm-C Bessel low-pass filter for SKY130 with cutoffs of 10 MHz and 20 MHz. An on-chip switched-capacitor master loop holds the cutoff over process, supply and temperature, so the filter needs only a reference current and a 50 MHz two-phase clock. Every figure below names the run that made it and comes from the schematic (leaf cells in xschem with junction areas and estimated wire loads, levels above them in SPICE). No figure comes yet from an extracted layout or from the model.
+rapgmc is a fifth-order differential Gm-C Bessel low-pass filter for SKY130 with cutoffs of 10 MHz and 20 MHz. An on-chip switched-capacitor master loop holds the cutoff over process, supply and temperature, so the filter needs only a reference current and a 50 MHz two-phase clock. Every figure below comes from one `signoff run signoff/rapgmc.toml` (21 minutes on 8 cores) in which the first biquad with the replica, `rapgmc_bq1r`, is its extracted layout (capacitance only) and every other block its schematic with estimated wire loads. No figure comes yet from the model.
 
 ## Pins
 
@@ -25,49 +25,64 @@ rapgmc is a fifth-order differential Gm-C Bessel low-pass filter for SKY130 with
 
 ## Performance
 
-The cutoff is the -3 dB point against the lowest tone of a transient multitone on a 1 MHz grid, with the whole IP running from enable and its loop settled (vtune moves less than 0.1 mV over the last microsecond at every corner). Figures are from `signoff run signoff/rapgmc.toml` on the schematic.
+The cutoff is the -3 dB point against the 0.5 MHz tone of a transient multitone, with the whole IP running from enable and its loop settled (vtune moves less than 0.1 mV over the last microsecond at every corner).
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|
-| Cutoff, 10 MHz range | 10.00 MHz | 10.08 MHz | 9.94 MHz | 9.86 MHz | 9.2 MHz to 10.8 MHz |
-| Cutoff, 20 MHz range | 19.88 MHz | 20.21 MHz | 19.92 MHz | 19.20 MHz | 18 MHz to 22 MHz |
-| THD, 300 mVpp differential at 1 MHz, 10 MHz range | -56.4 dBc | -50.1 dBc | -51.0 dBc | -49.7 dBc | -34 dBc or less |
-| Supply current, loop running, quiet input | 2.23 mA | | | | 4 mA or less at tt |
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|---|
+| Cutoff, 10 MHz range | 9.98 MHz | 10.08 MHz | 9.97 MHz | 9.75 MHz | 9.2 MHz to 10.8 MHz | `multitone_low` |
+| Cutoff, 20 MHz range | 19.85 MHz | 21.08 MHz | 20.77 MHz | 18.50 MHz | 18 MHz to 22 MHz | `multitone_high` |
+| Passband gain, 10 MHz range | -0.60 dB | -0.76 dB | -0.80 dB | -0.57 dB | | `multitone_low` |
+| THD, 300 mVpp differential at 1 MHz, 10 MHz range | -50.8 dBc | -50.9 dBc | -53.2 dBc | -42.7 dBc | -34 dBc or less | `thd` |
+| Group-delay variation up to the cutoff, 10 MHz range | 0.56 % | 1.09 % | 0.97 % | 1.24 % | 2 % (design) | `core_ac` |
+| Group-delay variation up to the cutoff, 20 MHz range | 1.29 % | 3.40 % | 3.20 % | 2.01 % | 2 % (design) | `core_ac` |
+| Gain at twice the cutoff, 10 MHz range (prototype -14.0 dB) | -14.09 dB | -14.48 dB | -14.39 dB | -13.70 dB | -13 dB (design) | `core_ac` |
+| Gain at twice the cutoff, 20 MHz range | -14.28 dB | -15.40 dB | -15.28 dB | -13.46 dB | -13 dB (design) | `core_ac` |
+| Supply current, loop running, quiet input | 2.28 mA | | | | 4 mA or less at tt | `startup` |
 
-The passband gain is -0.56 dB at 100 kHz (AC run of the core at the settled vtune, tt), set by the cells' finite output resistance (Gm times rout of 60 to 95 over the corners). The group delay has not been computed yet; it will come from the model.
+`core_ac` is an AC run of the core with the loop amplifier holding the replica at the corner's own Rs. The group delay in the 20 MHz range varies more than the 2 % design aim at ss_cold, ss_hot and ff_cold, because the phase lead of Gm that the cells' gate resistors cancel at typical follows the corners.
 
 ![Tone gains of the multitone in both ranges at the four corners](plots/response.png)
 
-The plot is made by `doc/plots/plot.py` from the `multitone_low` and `multitone_high` waveforms of a sign-off run (schematic).
+The plot is made by `doc/plots/plot.py` from the `multitone_low` and `multitone_high` waveforms of the same run.
 
-The tuning loop holds the replica at 1/Rs, with Rs = 2495 ohm at tt from `scr_cal` (cycle mean of v0 over a DC current, 50 MHz clock), and v1 - v2 is 118 mV at tt (103 mV to 131 mV over the resistor corners). The replica locks at vtune = 1.11 V at tt (0.96 V at ff_cold, 1.35 V at ss_hot against the corner's own Rs).
+The tuning loop holds the replica at 1/Rs, with Rs = 2496 ohm at tt from `scr_cal` (cycle mean of v0 over a DC current, 50 MHz clock), 2273 ohm at ss_cold, 2258 ohm at ss_hot and 2800 ohm at ff_cold as Rs follows the MIM corner. The replica locks at vtune = 1.00 V at tt, 1.04 V at ss_cold, 1.21 V at ss_hot and 0.86 V at ff_cold (`tuning_range`).
 
 ## Start-up
 
 After `enable` rises, the bias lines charge, the loop amplifier slews the tuning voltage up from vss at its full current and then settles. The tuning voltage never rests with the triode devices off, because the disabled state pulls the hold node to vss and the replica's Gm is then zero, so the loop amplifier sees its largest error and climbs.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|
-| vtune within 5 mV of final, from enable | 2.24 us | 2.44 us | 4.22 us | 2.08 us | 5 us or less |
-| vtune within 5 mV of final, from the start of a 0.5 us supply ramp with enable high | 3.46 us | 3.88 us | 4.78 us | 3.54 us | 5 us or less |
-| Replica loop error at the end of start-up | 0.05 % | 0.04 % | 0.05 % | 0.11 % | 2 % or less |
-| vtune overshoot after a step of the clock from 50 MHz to 52.6 MHz | 0.4 % | 2.2 % | 0.2 % | 12.2 % | 15 % or less |
-| Loop phase margin, AC run broken at the replica's triode gates | 80 deg | 73 deg | 84 deg | 72 deg | |
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|---|
+| vtune within 5 mV of final, from enable | 2.30 us | 2.10 us | 3.96 us | 1.82 us | 5 us or less | `startup` |
+| vtune within 5 mV of final, from the start of a 0.5 us supply ramp with enable high | 3.44 us | 3.58 us | 4.86 us | 3.26 us | 5 us or less | `startup` |
+| Replica loop error at the end of start-up | 0.03 % | 0.05 % | 0.01 % | 0.02 % | 2 % or less | `startup` |
+| vtune overshoot after a step of the clock from 50 MHz to 52.6 MHz | 0.7 % | 1.0 % | 0.3 % | 6.8 % | 15 % or less | `startup` |
+| Largest distance of a core node's common mode from vcm | 0.13 mV | 0.06 mV | 0.51 mV | 0.04 mV | 2 mV or less | `startup` |
+| Loop phase margin, broken at the replica's triode gates | 78 deg | 76 deg | 85 deg | 64 deg | 60 deg (design) | `loop_ac` |
+| Loop unity-gain frequency | 0.61 MHz | 0.94 MHz | 0.29 MHz | 1.31 MHz | | `loop_ac` |
 
 ![vtune from enable at the four corners](plots/startup.png)
 
-The figures and the plot (made by `doc/plots/plot.py` from the `startup` waveforms) are from `startup` and `loop_ac` on the schematic. The `loop_ac` run stands the switched-capacitor resistors as their mean resistance and leaves out the half-cycle delay, which together cost about 7 degrees at ff_cold. The CMFB loops are shown by `cmfb`: a 20 mV step on the reference of the two cells that share the smallest core node (20 MHz range, references 2 mV apart) overshoots 2.0 % to 6.5 %, and the replica on its switched-capacitor load 0.1 % to 0.6 %, over the four corners.
+The plot is made by `doc/plots/plot.py` from the `startup` waveforms of the same run. `loop_ac` takes each corner's own Rs from a clocked switched-capacitor block in the same deck and stands the loop's switched-capacitor resistors as that mean resistance behind a 10 ns delay. The CMFB loops are shown by `cmfb`: a 20 mV step on the core's `vcm` pin in the 20 MHz range overshoots 1.7 % to 4.7 % on bq1's C2 node and 5.4 % to 8.1 % on its C1 node, and the replica on its switched-capacitor load 0.1 % to 0.4 %, over the four corners.
+
+## Disabled state
+
+With `enable` low every bias line is off, the hold node sits at vss and `vcm` is not driven. The disabled supply current with the clock running and the levels of `vcm` and the outputs are not characterised yet.
 
 ## Matching
 
-Mismatch runs take 30 fixed-seed samples at tt. Each runs the loop until vtune moves less than 0.5 mV in its last microsecond, then applies that vtune to an AC run and an operating point of the core.
+Mismatch runs take 30 fixed-seed samples at tt. Each holds the loop for its operating point, runs it for 2 us with the clock until vtune moves less than 0.25 mV between the last two half-microseconds, then applies that vtune to an AC run and an operating point of the core.
 
-| Figure | Result | Limit |
-|---|---|---|
-| Cutoff sigma over mean, 10 MHz range | 1.17 % | 2 % |
-| Cutoff sigma over mean, 20 MHz range | 1.21 % | 2 % |
-| Differential output offset sigma | 4.38 mV | 8 mV |
-| Transconductor input offset sigma (40 samples, one cell) | 1.93 mV | 2.5 mV (design) |
-| Loop amplifier input offset sigma | 0.68 mV | 1 mV (design) |
+| Figure | Result | Limit | Run |
+|---|---|---|---|
+| Cutoff sigma over mean, 10 MHz range | 1.64 % | 2 % | `mismatch` |
+| Cutoff sigma over mean, 20 MHz range | 1.85 % | 2 % | `mismatch` |
+| Differential output offset sigma | 4.16 mV | 8 mV | `mismatch` |
+| Transconductor input offset sigma (40 samples, one cell) | 1.92 mV | 2.5 mV (design) | `gm_offset` |
+| Loop amplifier input offset sigma | 0.68 mV | 1 mV (design) | `dda_offset` |
 
-No figure here is trimmed. The core's common mode stays within 2.05 mV of vcm at every corner (worst at ss_cold), which moves Gm by about 0.5 % per mV.
+No figure here is trimmed. The single-cell and loop-amplifier runs are schematic runs of those blocks alone.
+
+## Area
+
+The drawn `rapgmc_bq1r` measures 56,163 um2 (bounding box, `signoff run signoff/rapgmc_bq1r.toml`), each of its six transconductors 6,729 um2. The other blocks are not drawn.
