@@ -3,7 +3,7 @@ core_ac: response of the filter core in both ranges, with the loop amplifier hol
 .include ../spice/rapgmc_tuning.spice
 .include slicer.sp
 
-vsup vdd 0 {vdd}
+vsup vdd 0 dc {vdd} ac 0
 venable enable 0 {vdd}
 vselect select 0 0
 brange range 0 v = v(vdd) * v(select)
@@ -74,6 +74,22 @@ foreach range low high
   let passband_{$range}_db = gain_dc
   print fc_{$range}_mhz gd_variation_{$range}_pct stop_2fc_{$range}_db stop_3fc_{$range}_db passband_{$range}_db
   wrdata response_{$range}.txt gain phase delay
+
+* SUPPLY TO OUTPUT COMMON MODE
+  alter vsup acmag = 1
+  alter vacp acmag = 0
+  alter vacn acmag = 0
+  ac dec 200 100k 100meg
+  let supply_cm = db((v(outp) + v(outn)) / 2)
+  meas ac supply_cm_peak max supply_cm
+  meas ac supply_cm_1meg find supply_cm at=1meg
+  let at_peak = real(supply_cm) ge (supply_cm_peak - 1e-6)
+  let supply_cm_peak_{$range}_db = supply_cm_peak
+  let supply_cm_peak_{$range}_mhz = mean(real(frequency) * at_peak) / mean(at_peak) / 1e6
+  print supply_cm_peak_{$range}_db supply_cm_peak_{$range}_mhz supply_cm_1meg
+  alter vsup acmag = 0
+  alter vacp acmag = 0.5
+  alter vacn acmag = 0.5
   set select = 1
 end
 .endc

@@ -287,8 +287,11 @@ column are from the first cut; the fix column says what the design does now and 
    * - FR12
      - From vdd to the output common mode the core peaked near 0 dB between 4 MHz and 7 MHz.
      - medium
-     - Not built: the shared bias path has not been found or damped. Listed as ``supply-common-mode``.
-     - None yet; the AC run from vdd to the output common mode with a row on its peak comes with the fix.
+     - With the present vbp trim the peak is -8.5 dB at 2.7 MHz at tt and at most -7.9 dB (ss_hot) over the
+       corners, against -15.4 dB to -12.4 dB at 1 MHz. The path that still peaks has not been traced or damped
+       and mismatch samples are not run, so the item stays listed as ``supply-common-mode``.
+     - ``core_ac`` at every corner, both ranges (rows ``supply_common_mode``, ``supply_common_mode_high``,
+       at most -6 dB).
    * - FR13
      - vtune, vtunec, vcm, vbn and vbp crossed the filter with no wire estimate, and the plain NMOS tree and the
        20 pF grounded hold capacitor were departed from without a stated reason.

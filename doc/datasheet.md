@@ -37,6 +37,7 @@ The cutoff is the -3 dB point against the 0.5 MHz tone of a transient multitone,
 | Group-delay variation up to the cutoff, 20 MHz range | 1.29 % | 3.40 % | 3.20 % | 2.01 % | 2 % (design) | `core_ac` |
 | Gain at twice the cutoff, 10 MHz range (prototype -14.0 dB) | -14.09 dB | -14.48 dB | -14.39 dB | -13.70 dB | -13 dB (design) | `core_ac` |
 | Gain at twice the cutoff, 20 MHz range | -14.28 dB | -15.40 dB | -15.28 dB | -13.46 dB | -13 dB (design) | `core_ac` |
+| Largest gain from vdd to the output common mode, 10 MHz range | -8.5 dB | -8.4 dB | -8.0 dB | -9.2 dB | -6 dB (design) | `core_ac` |
 | Supply current, loop running, quiet input | 2.28 mA | | | | 4 mA or less at tt | `startup` |
 
 `core_ac` is an AC run of the core with the loop amplifier holding the replica at the corner's own Rs. The group delay in the 20 MHz range varies more than the 2 % design aim at ss_cold, ss_hot and ff_cold, because the phase lead of Gm that the cells' gate resistors cancel at typical follows the corners.
