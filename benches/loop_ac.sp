@@ -24,7 +24,7 @@ xline vtune vtunec 0 rapgmc_tline
 * is a current (v0 - vcmr)/Rs held over the cycle, which lags v0 by half a period: each mean
 * resistor is a current source driven through a 10 ns delay line. gs is 1/Rs of this corner, measured
 * below on xmeas with the real clock.
-xhold vdd 0 0 0 vcmr v0p v0n rapgmc_scr
+xhold vdd 0 0 0 vcmr v0p v0n enb rapgmc_scr
 vgs gs 0 dc 400u
 edp dp 0 v0p vcmr 1
 rdp dp dpl 1k
@@ -45,7 +45,7 @@ imp 0 mp pwl(0 0 20n 40u)
 rmp mp mcm 100meg
 imn mn 0 pwl(0 0 20n 40u)
 rmn mn mcm 100meg
-xmeas vdd 0 phi1 phi2 mcm mp mn rapgmc_scr
+xmeas vdd 0 phi1 phi2 mcm mp mn enb rapgmc_scr
 
 * LOOP BREAK
 * the inductor closes the loop for the operating point and opens it for the AC run

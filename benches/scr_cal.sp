@@ -27,7 +27,7 @@ Rplus v0p return_source 100meg
 Iminus v0n vss pwl(0 0 20n 40u)
 Rminus v0n return_source 100meg
 
-Xscr vdd vss phi1 phi2 vcmr v0p v0n rapgmc_scr
+Xscr vdd vss phi1 phi2 vcmr v0p v0n vss rapgmc_scr
 
 * SWITCH RESISTANCE
 * Both phases are held on, which puts two gates in series between each output
@@ -40,7 +40,7 @@ Ecenter center vss vcm vss 1
 Voffset level center 0
 Vtestp ron_p level 10m
 Vtestn ron_n level -10m
-Xron vdd_aux vss vdd_aux vdd_aux level ron_p ron_n rapgmc_scr
+Xron vdd_aux vss vdd_aux vdd_aux level ron_p ron_n vss rapgmc_scr
 
 .control
 save v0p v0n vdd#branch vtestp#branch vtestn#branch

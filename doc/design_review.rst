@@ -243,9 +243,11 @@ column are from the first cut; the fix column says what the design does now and 
    * - FR6
      - With enable low and the clock running the IP drew 117 uA, vcm fell to 52 mV and the outputs floated.
      - medium
-     - Not built: the clock path is not gated by enable yet, and the disabled state is not in the datasheet.
-       Listed as ``disabled-state``.
-     - None yet; the row on the disabled supply current at tt comes with the gating.
+     - The first stage of each clock phase in ``rapgmc_scr`` is a NAND with enable, and two sneak paths of the
+       loop amplifier's disabled state are closed (design notes). The IP draws 2.3 uA at tt with enable low and
+       the clock running, besides the testbench's 20 uA reference; the datasheet states the levels of ``vcm``
+       and the outputs.
+     - ``disabled`` at every corner (row ``disabled_current``, 5 uA at tt).
    * - FR7
      - Seven of eleven one-line slips of ``benches/measure.py`` passed its tests; ``settle_time`` returned 0 for a
        loop that never starts.
@@ -304,8 +306,10 @@ column are from the first cut; the fix column says what the design does now and 
        20 MHz cutoff followed the transistors (18.5 MHz at ss with low passives).
      - high
      - Lighter cells (40 fF in, 50 fF out a side): about 220 fF of cells on that node against 415 fF of MIM. The
-       MIM still moves 16 % against the cells at the crossings.
-     - ``make crossings`` (``doc/runs/``).
+       MIM still moves 16 % against the cells at the crossings, and with the extracted block ``multitone_high``
+       reads 16.98 MHz at ff 85 C 1.62 V, 17.44 MHz at ss -40 C 1.62 V with low passives and 22.27 MHz at
+       ff -40 C 1.98 V with high passives (10 MHz range 9.25 MHz to 10.45 MHz). The 5 % aim is missed and listed.
+     - ``make crossings`` (``doc/runs/crossing_*.txt``).
 
 Drawn core
 ----------

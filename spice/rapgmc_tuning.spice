@@ -4,7 +4,7 @@
 
 .subckt rapgmc_tuning vdd vss vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune vtunec
 
-xscr vdd vss phi1 phi2 vcmr v0p v0n rapgmc_scr
+xscr vdd vss phi1 phi2 vcmr v0p v0n enb rapgmc_scr
 xdda vdd vss vbn enb v0p v0n v1 v2 vtune rapgmc_dda
 xline vtune vtunec vss rapgmc_tline
 

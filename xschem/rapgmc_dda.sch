@@ -42,26 +42,31 @@ C {lab_pin.sym} 980 -30 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 940 0 0 0 {name=l18 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 980 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {The PMOS bias lines rest at vss behind the header switch, so the
+T {The fold-source bias line rests at vss behind the header switch, so the
 large fold source gates settle in well under a microsecond at enable.} 900 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Moffpc W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l21 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1220 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Moffpc W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1220 30 0 0 {name=l23 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {Cascode gates rest at vdd, not vss: with the hold plate and n1 pulled
+high, on cascodes would pass 30 uA through the fold sources into mx.} 1140 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=Moffo W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 0 0 0 {name=l30 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1700 30 0 0 {name=l31 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1700 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {output stage off} 1620 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=Mofff W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=Mofff W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 0 0 0 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1940 30 0 0 {name=l35 sig_type=std_logic lab=foldy}
 C {lab_pin.sym} 1940 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {Holds the top plate of C1 high while disabled. The fold node then
-only falls at enable, which pushes vtune down rather than up.} 1860 -120 0 0 0.2 0.2 {}
+only falls at enable, which pushes vtune down rather than up. It is weak
+because the fold source passes its current back into vdds and the bias
+diodes: W=1 L=0.5 drew 17 uA with enable low; this one holds the plate
+near 1.33 V (tt), and the IP draws 2.3 uA.} 1860 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 0 {name=Mhdr W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2140 0 0 0 {name=l132 sig_type=std_logic lab=enb}

@@ -11,6 +11,7 @@ C {ipin.sym} -1200 -480 0 0 {name=p4 lab=phi2}
 C {iopin.sym} -1200 -440 0 0 {name=p5 lab=vcmr}
 C {iopin.sym} -1200 -400 0 0 {name=p6 lab=v0p}
 C {iopin.sym} -1200 -360 0 0 {name=p7 lab=v0n}
+C {ipin.sym} -1200 -320 0 0 {name=p8 lab=enb}
 T {CLOCK BUFFERS} -1000 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -530 0 0 {name=l1 sig_type=std_logic lab=phi1_low}
@@ -18,9 +19,9 @@ C {lab_pin.sym} -780 -470 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -820 -500 0 0 {name=l3 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} -780 -500 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {drives the PMOS switch gates, 1.3 pF} -750 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -300 0 0 {name=M2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -300 0 0 {name=M2 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -330 0 0 {name=l5 sig_type=std_logic lab=phi1_low}
-C {lab_pin.sym} -780 -270 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -780 -270 0 0 {name=l6 sig_type=std_logic lab=phi1_stack}
 C {lab_pin.sym} -820 -300 0 0 {name=l7 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} -780 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -500 0 0 {name=M3 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -39,9 +40,9 @@ C {lab_pin.sym} -780 -30 0 0 {name=l17 sig_type=std_logic lab=phi2_low}
 C {lab_pin.sym} -780 30 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -820 0 0 0 {name=l19 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} -780 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -800 200 0 0 {name=M6 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 200 0 0 {name=M6 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 170 0 0 {name=l21 sig_type=std_logic lab=phi2_low}
-C {lab_pin.sym} -780 230 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -780 230 0 0 {name=l22 sig_type=std_logic lab=phi2_stack}
 C {lab_pin.sym} -820 200 0 0 {name=l23 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} -780 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=M7 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -160,3 +161,38 @@ C {capa.sym} 1100 -300 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="cerami
 C {lab_pin.sym} 1100 -330 0 0 {name=l101 sig_type=std_logic lab=vcmr}
 C {lab_pin.sym} 1100 -270 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {wire load estimate} 1130 -320 0 0 0.2 0.2 {}
+T {CLOCK GATE} -1000 400 0 0 0.2 0.2 {}
+T {The first stage of each phase is a NAND with enable, so that a running clock with enable low leaves every switch open and the buffers still} -1000 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 600 0 0 {name=M17 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 570 0 0 {name=l200 sig_type=std_logic lab=phi1_stack}
+C {lab_pin.sym} -980 630 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1020 600 0 0 {name=l202 sig_type=std_logic lab=enable}
+C {lab_pin.sym} -980 600 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {gate stack, twice M2's old width so that the pair pulls down as before} -950 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 600 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 570 0 0 {name=l204 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 630 0 0 {name=l205 sig_type=std_logic lab=phi1_low}
+C {lab_pin.sym} -620 600 0 0 {name=l206 sig_type=std_logic lab=enable}
+C {lab_pin.sym} -580 600 0 0 {name=l207 sig_type=std_logic lab=vdd}
+T {holds phi1_low high while disabled} -550 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 800 0 0 {name=M19 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 770 0 0 {name=l208 sig_type=std_logic lab=phi2_stack}
+C {lab_pin.sym} -980 830 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1020 800 0 0 {name=l210 sig_type=std_logic lab=enable}
+C {lab_pin.sym} -980 800 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -600 800 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 770 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 830 0 0 {name=l213 sig_type=std_logic lab=phi2_low}
+C {lab_pin.sym} -620 800 0 0 {name=l214 sig_type=std_logic lab=enable}
+C {lab_pin.sym} -580 800 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -200 600 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 570 0 0 {name=l216 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 630 0 0 {name=l217 sig_type=std_logic lab=enable}
+C {lab_pin.sym} -220 600 0 0 {name=l218 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -180 600 0 0 {name=l219 sig_type=std_logic lab=vdd}
+T {enable from enb} -150 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 800 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 770 0 0 {name=l220 sig_type=std_logic lab=enable}
+C {lab_pin.sym} -180 830 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 800 0 0 {name=l222 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -180 800 0 0 {name=l223 sig_type=std_logic lab=vss}

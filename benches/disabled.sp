@@ -1,0 +1,30 @@
+disabled: supply current, vcm and output levels with enable low and the clock running
+.include ../spice/rapgmc.spice
+.include clock.sp
+.include harness.sp
+
+.param incm=0
+vsup vdd 0 {vdd}
+venable enable 0 0
+vrange range 0 0
+vsig sig 0 0
+
+.control
+set num_threads=1
+save vsup#branch v(vdd) v(iref) v(vcm) v(outp) v(outn) v(xdut.vtune)
+tran 0.5n 2u 0 1n
+
+* LAST MICROSECOND
+* the bench's own 20 uA reference (full value above 1.2 V) and its 10 MOhm run from vsup into iref,
+* so they are taken off
+meas tran idd_total avg vsup#branch from=1u to=2u
+let reference_drop = v(vdd) - v(iref)
+meas tran reference_v avg reference_drop from=1u to=2u
+let disabled_idd_ua = -idd_total * 1e6 - 20 - reference_v / 10
+meas tran disabled_vcm avg v(vcm) from=1u to=2u
+meas tran disabled_outp avg v(outp) from=1u to=2u
+meas tran disabled_outn avg v(outn) from=1u to=2u
+meas tran disabled_vtune max v(xdut.vtune) from=1u to=2u
+print disabled_idd_ua disabled_vcm disabled_outp disabled_outn disabled_vtune
+.endc
+.end

@@ -38,6 +38,7 @@ Figures from `signoff run signoff/rapgmc.toml`, in which every whole-IP bench si
 | Core cutoff, 20 MHz range, loop amplifier holding the replica (`core_fc_high`) | 18 MHz to 22 MHz | 20.00 MHz | 21.65 MHz at ss_cold | `core_ac` |
 | Core group-delay variation up to the cutoff (`core_delay_low`, `core_delay_high`) | 2 % | 0.56 %, 1.29 % | 1.24 % at ff_cold, 3.40 % at ss_cold (missed) | `core_ac` |
 | Core gain at twice the cutoff (`core_stopband_low`, `core_stopband_high`) | -13 dB | -14.09 dB, -14.28 dB | -13.70 dB, -13.46 dB at ff_cold | `core_ac` |
+| Supply current with enable low and the clock running, less the testbench's reference (`disabled_current`) | 5 uA at tt | 2.3 uA | | `disabled` |
 | Largest gain from vdd to the output common mode (`supply_common_mode`, `supply_common_mode_high`) | -6 dB | -8.5 dB, -8.4 dB | -8.0 dB, -7.9 dB at ss_hot | `core_ac` |
 | Replica Gm at vtune = VDD - 0.2 V over its target (`tuning_ceiling`) | 1.15 or more | 2.01 | 1.24 at ss_hot | `tuning_range` |
 | Lock above the replica's turn-on (`tuning_floor`) | 0.15 V or more | 0.34 V | 0.23 V at ff_cold | `tuning_range` |

@@ -68,7 +68,15 @@ The plot is made by `doc/plots/plot.py` from the `startup` waveforms of the same
 
 ## Disabled state
 
-With `enable` low every bias line is off, the hold node sits at vss and `vcm` is not driven. The disabled supply current with the clock running and the levels of `vcm` and the outputs are not characterised yet.
+With `enable` low every bias line is off, the clock is gated off inside the switched-capacitor resistors, the hold node sits at vss, and `vcm` and the outputs are not driven. The table is from `disabled`, a 2 us transient of the whole IP with `enable` low and the clock running, averaged over its last microsecond. The supply current leaves out the 20 uA that the testbench's reference sinks into `iref`, which the IP keeps biased.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Supply current, clock running | 2.3 uA | 1.2 uA | 1.4 uA | 4.0 uA | 5 uA at tt (design) |
+| `vcm` | 42 mV | 175 mV | 2 mV | 188 mV | |
+| `outp`, `outn` | 1.79 V | 1.52 V | 1.58 V | 1.93 V | |
+
+The outputs drift up towards vdd through the switched-off loads, and `vcm` falls towards vss, so a slicer that follows must not be enabled before the filter.
 
 ## Matching
 

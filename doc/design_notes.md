@@ -60,3 +60,4 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Loop margin at ff_cold.** With this corner's Rs (2.80 kOhm, from a clocked run of rapgmc_scr in the same deck) and a 10 ns delay for the sampling, `loop_ac` reads 54 degrees at ff_cold (UGF 1.28 MHz), 65 at ss_cold, 72 at tt and 81 at ss_hot, and the clock step overshot by 15.2 % at ff_cold on the extracted block. A zero resistor in series with the hold capacitor was tried: 12 kOhm gave 74 degrees at ff_cold in a deck run and a 0.6 % overshoot, but a slow doublet tail at ss_hot (5.08 us of start-up against 5 us) and an oscillation of vtune of about 30 mV with a period near 3 us at ss_cold (`startup`, extracted). The resistor is now about 5 kOhm: 64 degrees at ff_cold (UGF 1.31 MHz) to 85 degrees at ss_hot in `loop_ac`, and in `startup` on the extracted block a clock-step overshoot of 6.9 % at ff_cold and start-up within 3.52 us (tt), 3.62 us (ss_cold), 4.84 us (ss_hot) and 3.26 us (ff_cold).
 - **Common mode of the drawn cells.** In the running filter the extracted cells of the first biquad sat 5 mV to 8 mV lower than the schematic cells of the second biquad (`startup` at tt, ss_hot, ss_cold, ff_cold: -4.9, -7.8, -10.3 and -3.2 mV from vcm against +0.7, -1.2, -2.0 and +1.7 mV). The layout script draws the tails as four fingers of 15 um, the load cascodes as five of 8 um, the sense tails as two of 6 um and the input pair as four of 7.5 um, where the schematic said six of 10 um, ten of 4 um, one of 12 um and two of 15 um. LVS compares total widths and passed, but the models bin on finger width, so the currents moved by about 1 %, and at the CMFB's 0.16 uA/mV that is -5 mV. Operating points of one biquad at a held vtune (schematic with the drawn finger widths against the extracted block, tt) read -5.00 and -4.95 mV; one change at a time put -2.7 mV on the sense tails, -1.6 mV on the tails, -1.1 mV on the cascodes and nothing on the pair. The schematic now carries the drawn finger widths.
 - **vbp trim from a cell at balance.** The half-cell trim set the fixed loads to 0.70 of the tails, and the CMFB had to supply the other 0.30 from its sense tails (0.2 of a tail) through its 1.5 mirror. With the drawn finger widths the sense tails give 0.191 to 0.195 of a tail and the mirror 1.465 to 1.498, so the CMFB fell 3.5 % (tt) to 8 % (ss_cold) short, and a cell settled -3.3 mV (ff_cold) to -10.4 mV (ss_cold) from vcm at an operating point. The trim now copies one side of a cell at balance at full size: fixed load, cascode, input device, tail, and the common-mode loads driven by a copy of the CMFB with both sense pairs on vcm, each with the drawn finger widths. The trim then sets vbp so that fixed and common-mode loads together carry the tail current at vcm. With the old follower (an nfet_01v8_lvt from vdd into vbp, gate on the copy's output) the same operating points read +0.7 (tt), -1.5 (ss_cold), -0.5 (ss_hot) and +1.3 mV (ff_cold) on the extracted block, but +3.4 mV at ss, 85 C, 1.98 V with low passives, because the copy's output sat at vbp plus the follower's VGS, 0.19 V below to 0.48 V above vcm, and moved the copy's cascode source by up to 12 mV. A differential pair on a 20 uA tail now compares the copy's output with vcm and returns the sink's surplus (5 to 11 uA) into vbp through a PMOS mirror. The copy's output then sits within 53 mV of vcm, and every core node within 0.5 mV of vcm at the four corners and at seven crossings of supply, temperature and passives (operating points of the whole IP with the loop held, extracted block). The trim loop had 27 to 38 degrees of margin with the follower and 58 to 72 degrees with the pair and a 50 kOhm zero; the zero is now 75 kOhm, which gives 67 to 78 degrees (AC runs broken at the pair's input, tt, ss_cold, ff_cold and ff 85 C 1.62 V). The bias draws about 62 uA more than with the half-cell trim (2.275 mA against 2.213 mA for the whole IP at an operating point at tt).
+- **Current with enable low.** With the clock running and enable low the IP drew about 117 uA, most of it in the phase buffers of the switched-capacitor resistors. The first stage of each phase is now a NAND with enable (its two series NMOS at twice the old width, so the 1.3 pF of PMOS switch gates is pulled down as before, and `scr_cal` at tt moves from -0.18 % to -0.22 %). A whole-IP transient with enable low (`disabled`) then still read 30 uA at tt in the loop amplifier: the hold plate (foldy) and n1 were pulled to vdd, the cascode gates and the fold-source line to vss, so the fold sources passed current from foldy back into the switched-off vdds and on through the bias diodes and cascodes into mx, which is held at vss. The cascode gates now rest at vdd, which left 17 uA through the fold source into the vdds bias diodes, and the plate's pull-up is a W=0.42 L=4 device that holds it near 1.33 V at tt. The IP then draws 2.3 uA at tt (1.2 uA to 4.0 uA over the corners) with enable low, besides the testbench's 20 uA reference.
