@@ -40,7 +40,7 @@ bsn v0n vcmr i = 2 * v(dno) * v(gs)
 * MEAN RESISTANCE OF THIS CORNER
 * a second rapgmc_scr on the real clock, 40 uA driven into one output and out of the other, as in
 * scr_cal; the mean difference of its outputs is 2 x 40 uA x Rs (100 MOhm only gives the ramp a start)
-bmcm mcm 0 v = v(vcmr)
+emcm mcm 0 vcmr 0 1
 imp 0 mp pwl(0 0 20n 40u)
 rmp mp mcm 100meg
 imn mn 0 pwl(0 0 20n 40u)
@@ -50,6 +50,14 @@ xmeas vdd 0 phi1 phi2 mcm mp mn enb rapgmc_scr
 * LOOP BREAK
 * the inductor closes the loop for the operating point and opens it for the AC run
 lbreak vtune vtuner 1g
+
+* HELD TUNING VOLTAGE
+* While xmeas runs on the clock, vtune is held at its operating point through rfreeze, so that the
+* core stays still. Left free, the loop amplifier slewed vtune against the 2.5 kOhm first guess of Rs,
+* and the run took 8 minutes at ff_cold. With a behavioural source for mcm the run at ff_cold also
+* stopped once on a time step too small, so mcm follows vcmr through a linear controlled source.
+vfreeze freeze 0 dc 0
+rfreeze vtune freeze 1e12
 cinject inject vtuner 1
 vinject inject 0 dc 0 ac 1
 
@@ -57,7 +65,12 @@ vinject inject 0 dc 0 ac 1
 set num_threads=1
 save v(mp) v(mn) v(vtune) v(vtuner) v(v0p) v(v0n) v(v1) v(v2)
 * the outputs settle with Rs and the block's 20 pF in about 50 ns; the mean is taken over 20 cycles
+op
+let vtune_start = v(vtune)
+alter vfreeze dc = vtune_start
+alter rfreeze = 1
 tran 0.2n 0.7u 0 0.5n
+alter rfreeze = 1e12
 let mdiff = v(mp) - v(mn)
 meas tran mdiff_mean avg mdiff from=0.3u to=0.7u
 let rs_ohm = mdiff_mean / 2 / 40u

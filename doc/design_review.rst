@@ -36,8 +36,8 @@ results are kept in ``doc/runs/``.
        500 kHz at tt gives 15 to 26 % overshoot after a clock step at ff_cold.
      - high
      - Unity gain set at ff_cold for 60 degrees or more, Cs/Cf of 0.4, ss_hot checked for 5 us settling. The
-       design uses a 5 pF hold capacitor in the loop amplifier's second stage: 1.05 MHz and 72 degrees at
-       ff_cold, 0.31 MHz at ss_hot.
+       design uses a 5 pF hold capacitor in the loop amplifier's second stage with a 5 kOhm zero resistor:
+       1.31 MHz and 64 degrees at ff_cold, 0.29 MHz at ss_hot, with each corner's own Rs.
      - ``startup`` clock step at every corner; ``loop_ac`` (row ``loop_margin``) at every corner.
    * - DR4
      - Loop amplifier near saturation. Plain pairs carry the standing 200 mV at 88 % steering and pull down with
@@ -53,7 +53,8 @@ results are kept in ``doc/runs/``.
      - medium
      - Replica of doubled devices, amplifier offset 1 mV or less with its tail ratio; budget about 1.3 %. With
        v1 - v2 at 120 mV (DR8) the offsets weigh 1.7 times more.
-     - ``mismatch`` at tt, with the loop settled to 0.5 mV in its last microsecond before each AC run; rows
+     - ``mismatch`` at tt, with vtune moving less than 0.25 mV between the last two half-microseconds before
+       each AC run; rows
        ``gm_offset_sigma`` and ``dda_offset_sigma``.
    * - DR6
      - Two CMFB loops share every core node, so a cell that benches at 9 % overshoot rings at 22 % in the filter.
@@ -166,8 +167,9 @@ showed.
      - The chord error reaches 1.81 % at the ff 85 C 1.62 V crossing, above 1.5 % (1.64 % in the recorded
        ``tuning_range`` run).
      - low
-     - Not fixed; the crossings are recorded runs, and the four corners stay within 1.45 %.
-     - ``tuning_range`` in ``doc/runs``.
+     - Not fixed. At the four corners the chord error is 1.10 % at most (ss_cold, drawn cell); at ff 85 C 1.62 V
+       the present ``tuning_range`` finds no turn-on, so the row is not measured there, which is listed.
+     - ``tuning_range`` at every corner; ``make crossings`` (``doc/runs/crossing_*.txt``).
    * - R7
      - vtune itself carries 17 mV to 20 mV peak to peak, mostly an 11 mV spike at each phi1 edge, against the
        1 mV ripple budget; the core's filtered line carries 0.22 mV to 0.34 mV.
@@ -210,9 +212,9 @@ column are from the first cut; the fix column says what the design does now and 
      - high
      - The cause was mostly a 2.5 degree lead of Gm at 20 MHz from the source nodes, cancelled by 5.5 kOhm gate
        resistors, and banks set by two global trims, now fitted section by section from the cell's measured
-       admittances. ``core_ac`` at tt with the extracted block: 0.56 % and 1.29 % of delay variation, -14.09 dB
-       and -14.28 dB at twice the cutoff (prototype -14.02 dB). The 20 MHz range reaches 3.40 % at ss_cold and
-       3.20 % at ss_hot, because the lead follows the corners; that miss is listed.
+       admittances. ``core_ac`` at tt with the extracted block: 0.57 % and 1.23 % of delay variation, -14.07 dB
+       and -14.22 dB at twice the cutoff (prototype -14.02 dB). The 20 MHz range reaches 3.41 % at ss_cold and
+       3.36 % at ss_hot, because the lead follows the corners; that miss is listed.
      - ``core_ac`` at every corner (rows ``core_delay_low``, ``core_delay_high`` at 2 %, ``core_stopband_low``,
        ``core_stopband_high`` at -13 dB).
    * - FR3
@@ -228,9 +230,9 @@ column are from the first cut; the fix column says what the design does now and 
    * - FR4
      - 4.78 us of the 5 us start-up after a supply ramp at ss_hot, before extraction.
      - high
-     - Not met as aimed. With the extracted block and the zero resistor of FR3, start-up takes at most 3.96 us
-       from enable and 4.86 us after a supply ramp, both at ss_hot. The 4 us aim is
-       listed. The clock-step overshoot at ff_cold is 6.8 %, within the 10 % aim. A hold capacitor at 0 V with
+     - Not met as aimed. With the extracted block and the zero resistor of FR3, start-up takes at most 4.02 us
+       from enable and 4.84 us after a supply ramp, both at ss_hot. The 4 us aim is
+       listed. The clock-step overshoot at ff_cold is 7.2 %, within the 10 % aim. A hold capacitor at 0 V with
        the triode devices off is one of the two start states, and the loop leaves it at every corner.
      - ``startup`` from both start states at every corner.
    * - FR5

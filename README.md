@@ -21,35 +21,35 @@ Figures from `signoff run signoff/rapgmc.toml`, in which every whole-IP bench si
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| Low-range cutoff (`fc_low`, `function_typical`) | 9.2 MHz to 10.8 MHz | 9.98 MHz | 9.75 MHz at ff_cold | `multitone_low` |
-| High-range cutoff (`fc_high`) | 18 MHz to 22 MHz | 19.85 MHz | 18.50 MHz at ff_cold | `multitone_high` |
-| THD, 300 mVpp differential at 1 MHz, low range (`thd`, `thd_stretch`) | -34 dBc (stretch -40 dBc) | -50.8 dBc | -42.7 dBc at ff_cold | `thd` |
-| Supply current (`supply_current`) | 4 mA at tt | 2.28 mA | | `startup` |
-| Cutoff sigma over mean, low and high range (`fc_low_sigma`, `fc_high_sigma`) | 2 % | 1.64 %, 1.85 % (30 samples) | | `mismatch` |
-| Differential output offset sigma (`offset_sigma`) | 8 mV | 4.16 mV (30 samples) | | `mismatch` |
-| vtune within 5 mV of final from enable, after a supply ramp (`startup_settle`) | 5 us | 2.30 us, 3.44 us | 4.86 us at ss_hot after a ramp | `startup` |
-| Replica loop error at the end of start-up (`startup_lock`) | 2 % | 0.03 % | 0.05 % at ss_cold | `startup` |
-| vtune overshoot after a clock step (`loop_step`) | 15 % | 0.7 % | 6.8 % at ff_cold | `startup` |
+| Low-range cutoff (`fc_low`, `function_typical`) | 9.2 MHz to 10.8 MHz | 9.99 MHz | 9.76 MHz at ff_cold | `multitone_low` |
+| High-range cutoff (`fc_high`) | 18 MHz to 22 MHz | 19.85 MHz | 18.51 MHz at ff_cold | `multitone_high` |
+| THD, 300 mVpp differential at 1 MHz, low range (`thd`, `thd_stretch`) | -34 dBc (stretch -40 dBc) | -50.7 dBc | -42.7 dBc at ff_cold | `thd` |
+| Supply current (`supply_current`) | 4 mA at tt | 2.26 mA | | `startup` |
+| Cutoff sigma over mean, low and high range (`fc_low_sigma`, `fc_high_sigma`) | 2 % | 1.74 %, 1.96 % (30 samples) | | `mismatch` |
+| Differential output offset sigma (`offset_sigma`) | 8 mV | 4.17 mV (30 samples) | | `mismatch` |
+| vtune within 5 mV of final from enable, after a supply ramp (`startup_settle`) | 5 us | 2.36 us, 3.46 us | 4.84 us at ss_hot after a ramp | `startup` |
+| Replica loop error at the end of start-up (`startup_lock`) | 2 % | 0.04 % | 0.08 % at ss_cold | `startup` |
+| vtune overshoot after a clock step (`loop_step`) | 15 % | 0.2 % | 7.2 % at ff_cold | `startup` |
 | CMFB overshoot for a reference step (`cmfb_step`) | 15 % | 7.5 % | 8.1 % at ff_cold | `cmfb` |
 | Model against transistors (`model_fc_low`, `model_fc_high`, `group_delay_variation`) | 3 %, 3 % (stretch 5 %) | not built | | `model` |
 | Area of the drawn first biquad and replica (`drawn_area`) | stretch | 56,163 um2 | | `rapgmc_bq1r` |
 | Loop phase margin (`loop_margin`) | 60 deg | 78 deg | 64 deg at ff_cold | `loop_ac` |
 | Core-node common mode from vcm, and from the replica's input common mode (`node_common_mode`, `replica_common_mode`) | 2 mV | 0.13 mV, 0.11 mV | 0.51 mV, 0.50 mV at ss_hot | `startup` |
-| Core cutoff, 20 MHz range, loop amplifier holding the replica (`core_fc_high`) | 18 MHz to 22 MHz | 20.00 MHz | 21.65 MHz at ss_cold | `core_ac` |
-| Core group-delay variation up to the cutoff (`core_delay_low`, `core_delay_high`) | 2 % | 0.56 %, 1.29 % | 1.24 % at ff_cold, 3.40 % at ss_cold (missed) | `core_ac` |
-| Core gain at twice the cutoff (`core_stopband_low`, `core_stopband_high`) | -13 dB | -14.09 dB, -14.28 dB | -13.70 dB, -13.46 dB at ff_cold | `core_ac` |
+| Core cutoff, 20 MHz range, loop amplifier holding the replica (`core_fc_high`) | 18 MHz to 22 MHz | 19.93 MHz | 21.66 MHz at ss_cold | `core_ac` |
+| Core group-delay variation up to the cutoff (`core_delay_low`, `core_delay_high`) | 2 % | 0.57 %, 1.23 % | 1.30 % at ff_cold, 3.41 % at ss_cold (missed) | `core_ac` |
+| Core gain at twice the cutoff (`core_stopband_low`, `core_stopband_high`) | -13 dB | -14.07 dB, -14.22 dB | -13.66 dB, -13.46 dB at ff_cold | `core_ac` |
 | Supply current with enable low and the clock running, less the testbench's reference (`disabled_current`) | 5 uA at tt | 2.3 uA | | `disabled` |
 | Largest gain from vdd to the output common mode (`supply_common_mode`, `supply_common_mode_high`) | -6 dB | -8.5 dB, -8.4 dB | -8.0 dB, -7.9 dB at ss_hot | `core_ac` |
 | Replica Gm at vtune = VDD - 0.2 V over its target (`tuning_ceiling`) | 1.15 or more | 2.01 | 1.24 at ss_hot | `tuning_range` |
 | Lock above the replica's turn-on (`tuning_floor`) | 0.15 V or more | 0.34 V | 0.23 V at ff_cold | `tuning_range` |
 | Chord error (`chord_error`) | 1.5 % | 0.27 % | 1.10 % at ss_cold | `tuning_range` |
 | Gm times rout at full swing (`gm_output_resistance`) | 50 or more | 86.7 | 59.8 at ss_hot | `tuning_range` |
-| Switched-capacitor resistance at tt, worst switch resistance (`scr_calibration`, `scr_switch`) | 0.5 %, 125 ohm | -0.18 %, 49 ohm | 108 ohm at ss_cold | `scr_cal` |
+| Switched-capacitor resistance at tt, worst switch resistance (`scr_calibration`, `scr_switch`) | 0.5 %, 125 ohm | -0.22 %, 49 ohm | 108 ohm at ss_cold | `scr_cal` |
 | Cell and loop-amplifier offset sigma (`gm_offset_sigma`, `dda_offset_sigma`) | 2.5 mV, 1 mV | 1.92 mV, 0.68 mV | | `gm_offset`, `dda_offset` |
 | Loop amplifier up/down ratio, balance at VDD - 0.2 V (`dda_symmetry`, `dda_balance_top`) | 1.2, 0.5 mV | 1.04, -0.02 mV | 1.05 at ss_cold, -0.05 mV at ss_hot | `dda_updown` |
-| vtune drift and replica lock over the measurement windows (`window_*`, `startup_drift`) | 0.5 mV, 2 % | | 0.24 mV at ss_hot, 0.06 % at ss_cold | every whole-IP bench |
+| vtune drift and replica lock over the measurement windows (`window_*`, `startup_drift`) | 0.5 mV, 2 % | | 0.25 mV at ss_hot, 0.06 % at ss_cold | every whole-IP bench |
 
-The run took 21 minutes on 8 cores and ended with `core_delay_high` missed and the model rows open, both listed. The crossings of supply, temperature and passives that the specification's ranges allow are recorded in `doc/runs/crossing_*.txt` by `make crossings`. The other records in `doc/runs/` come from `make review` on an earlier cut of the schematic, before the drawn block and the present vbp trim, and are kept as the runs that the review table cites.
+The run ends with `core_delay_high` missed and the model rows open, both listed. The crossings of supply, temperature and passives that the specification's ranges allow are recorded in `doc/runs/crossing_*.txt` by `make crossings`. The other records in `doc/runs/` come from `make review` on an earlier cut of the schematic, before the drawn block and the present vbp trim, and are kept as the runs that the review table cites.
 
 ## Drawn block
 
