@@ -48,7 +48,7 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Phase lead of Gm.** With the cell lighter, a fit of the banks to the Bessel sections still left 6.5 % of group-delay variation and 2 dB too little stopband in the 20 MHz range. The cause is a lead of Gm of 2.5 degrees at 20 MHz (two-port run of one cell at the tt lock): the triode devices' channel, the tails and the pair's Cgs load the source nodes, which puts a zero near 370 MHz into Gm, and forcing Gm real in a linear model of the core moved the cutoff by 13 %. A 5.5 kOhm res_high_po in series with each gate puts a pole on that zero with the input capacitance. The remaining phase is +0.07 degrees at tt and about +-1 degree at 20 MHz over the corners, because the resistor and the source-node capacitance follow different corners. An 8.6 kOhm resistor cancelled the lead best at tt but left ss_cold at 22.1 MHz in the 20 MHz range (`core_ac`), so the resistor is 5.5 kOhm.
 - **Banks from two global trims.** The first cut scaled all banks by two factors from the cutoff at typical, which left the biquads' Q 5 % to 15 % under the prototype. Each bank is now fitted, section by section, to the Bessel poles in a linear model of the core built from the cell's measured two-port admittances at the typical lock (so the cells' loss, phase and capacitance are all in it), and then written as whole MIM units, one unit size for each array, with every node's rounding error under 0.3 %. The model's cutoff agreed with `core_ac` within 1 %. An earlier fit took the admittances at vtune = 1.04 V while the core held at 1.007 V, and the core came out 9 % slow, which is why the fit now takes the loop's own hold point.
 - **Cascode headroom.** At 1.62 V the fixed loads and their cascodes share about 0.5 V above the output's positive peak. With the cascode-bias diode at twelve times the cascodes' density the loads took too much of it, and at ss_hot the cascodes went into triode. Shortening the diode (L=3 to L=1.8) moved the problem to the loads at ss_cold, and Gm rout at full swing fell to 40 there. The diode is L=2.6 and vcm is set from an input-device copy at a quarter of the cells' density, which lowers it by about 25 mV and moves that headroom from the tails (which keep 33 mV above Vdsat at the negative input peak at ff_cold) to the loads. Gm rout at +-75 mV a side is then 55 at ss_hot, 63 at ss_cold, 79 at ff_cold and 81 at tt (one-cell run at each corner's lock).
-- **Replica and core at different common modes.** Two cells sharing a node settle +1.6 mV from vcm at ss_cold, -1.1 mV at ss_hot and +2.6 mV at ff_cold (one-node run), while the replica's inputs sit on vcm exactly, and at 0.4 % to 0.8 % of Gm per mV that moves the core 1 % to 2 % from the replica. We hung the v1/v2 string on the shorted outputs of one more transconductor with its inputs on vcm, which settles where the core nodes settle. Two things went wrong. The string's source (pref line) and sink (vbn line) gave 2.29 uA and 1.70 uA, which put the string's midpoint 8.5 mV above the reference cell and read 11.8 mV in `startup` at tt; a sink mirrored from a twin of the source brought that to 0.26 mV. The reference cell's own random common-mode error, though, is 3.4 mV sigma (20 seeds, one cell with its outputs shorted, tt), because load and tail mismatch over the CMFB's 0.16 uA/mV give 2.6 mV and the W=4 L=1 sense pairs the rest, and it enters the replica's Gm as one draw. Six mismatch samples read 2.8 % and 3.0 % cutoff sigma against 2 %. The reference cell and its string are removed, the replica's inputs sit on vcm again, and the systematic difference stays, held by the `replica_common_mode` row at 2 mV. Removing it at its cause needs a larger CMFB gain in every cell, which lowers the random and the systematic error together.
+- **Replica and core at different common modes.** Two cells sharing a node settle +1.6 mV from vcm at ss_cold, -1.1 mV at ss_hot and +2.6 mV at ff_cold (one-node run), while the replica's inputs sit on vcm exactly, and at 0.4 % to 0.8 % of Gm per mV that moves the core 1 % to 2 % from the replica. We hung the v1/v2 string on the shorted outputs of one more transconductor with its inputs on vcm, which settles where the core nodes settle. Two things went wrong. The string's source (pref line) and sink (vbn line) gave 2.29 uA and 1.70 uA, which put the string's midpoint 8.5 mV above the reference cell and read 11.8 mV in `startup` at tt; a sink mirrored from a twin of the source brought that to 0.26 mV. The reference cell's own random common-mode error, though, is 3.4 mV sigma (20 seeds, one cell with its outputs shorted, tt), because load and tail mismatch over the CMFB's 0.16 uA/mV give 2.6 mV and the W=4 L=1 sense pairs the rest, and it enters the replica's Gm as one draw. Six mismatch samples read 2.8 % and 3.0 % cutoff sigma against 2 %. The reference cell and its string are removed, the replica's inputs sit on vcm again, and the systematic difference stays, held by the `replica_common_mode` row at 2 mV. Removing it at its cause needs a larger CMFB gain in every cell, which lowers the random and the systematic error together. (The systematic part was later removed at its cause with the vbp trim from a cell at balance, below.)
 - **Tuning ceiling.** With the triode devices at W=6 the replica reached 1.08 times its target at ss_hot with vtune at VDD - 0.2 V. They are W=7 (1.24 in a one-cell sweep against the corner's own target), which raises S at ff_cold from 4.6 to 5.4 per V.
 - **Wire loads inside the drawn cell.** The transconductor leaf carried 3 fF and 1 fF ideal capacitors on internal nodes, which LVS would refuse once the cell is drawn. They are gone: they were a few fF against hundreds of fF of device capacitance on the same nodes. The estimates of the lines that cross the filter now sit at the SPICE levels (`rapgmc_core`, `rapgmc_tuning`), and the drawn block's own nodes get their wiring from the extraction.
 - **Phase lead at ff, 85 C, 1.62 V.** The gate resistors take a nearly fixed 1.3 to 2.0 degrees off the lead of Gm at 20 MHz, but without them the lead runs from 1.4 degrees (ss_cold) to 6.9 degrees (ff, 85 C, 1.62 V) in two-port runs of one cell at each corner's lock, so the 20 MHz cutoff falls to 16.8 MHz and the 10 MHz one to 9.2 MHz there (`core_ac`, extracted block). Shorter triode devices (L=1 or L=1.5 at the same W/L) did not move it. Tails of half the area at the same W/L (W=30 L=2) brought it to 2.1 degrees, which points at the tails sitting near triode at that crossing, where their gate capacitance lands on the source nodes. That change also needs the vbn mirror at L=2 and costs tail matching, so it is not made yet, and the crossing stays listed.
