@@ -11,16 +11,16 @@ vsig sig 0 0
 
 .control
 set num_threads=1
-save vsup#branch v(vdd) v(iref) v(vcm) v(outp) v(outn) v(xdut.vtune)
+save vsup#branch @bref[i] v(vdd) v(iref) v(vcm) v(outp) v(outn) v(xdut.vtune)
 tran 0.5n 2u 0 1n
 
 * LAST MICROSECOND
-* the bench's own 20 uA reference (full value above 1.2 V) and its 10 MOhm run from vsup into iref,
-* so they are taken off
+* the bench's own reference and its 10 MOhm run from vsup into iref, so they are taken off
 meas tran idd_total avg vsup#branch from=1u to=2u
+meas tran reference_i avg @bref[i] from=1u to=2u
 let reference_drop = v(vdd) - v(iref)
 meas tran reference_v avg reference_drop from=1u to=2u
-let disabled_idd_ua = -idd_total * 1e6 - 20 - reference_v / 10
+let disabled_idd_ua = (-idd_total - reference_i - reference_v / 10meg) * 1e6
 meas tran disabled_vcm avg v(vcm) from=1u to=2u
 meas tran disabled_outp avg v(outp) from=1u to=2u
 meas tran disabled_outn avg v(outn) from=1u to=2u

@@ -26,9 +26,9 @@ vcore vcore 0 dc 0.9
 * what they add. Held at 2.5 kOhm (the cycle mean to which Cs is calibrated at tt, the only corner
 * of this bench) the clocked loop then rose by 8.6 mV to 10.6 mV of vtune (30 samples at tt, with
 * the earlier half-cell vbp trim) and by 9.25 mV to 9.36 mV (two samples with this bias), about 2.5 %
-* of Gm at 2.67 per V, so the replica behind the switched resistors settles as if it drove 2.44 kOhm. The opening of the switches still starts a
-* slow tail of about 1.5 mV, which moved vtune by 0.27 mV to 0.32 mV between the quarter-microseconds
-* before 1.5 us (two samples), so the run stays 2 us long.
+* of Gm at 2.67 per V, so the replica behind the switched resistors settles as if it drove 2.44 kOhm.
+* The opening of the switches still starts a slow tail of about 1.5 mV, which moved vtune by 0.27 mV
+* to 0.32 mV between the quarter-microseconds before 1.5 us (two samples), so the run stays 2 us long.
 vheld held 0 pwl(0 1 2n 1 2.2n 0)
 sheldp v0p vcmr held 0 sheld
 sheldn v0n vcmr held 0 sheld
