@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rapgmc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test measure-test review layout extract crossings
+.PHONY: all netlist typical test measure-test review layout extract crossings noise
 all: netlist typical
 
 netlist: $(NETLISTS)
@@ -55,6 +55,37 @@ doc/runs/crossing_%.txt: netlist extract
 	{ echo "# written by make crossings from the netlists of signoff/rapgmc.toml, rapgmc_bq1r extracted"; \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/signoff/crossings_$*; \
 	} | $(RECORD) > $@
+
+# NOISE
+# ngspice refuses .noise under KLU, which signoff/rapgmc.toml sets for every run, so the noise deck
+# runs in plain ngspice at tt on the same netlists. Its header lists the extracted rapgmc_bq1r first,
+# because ngspice keeps the first definition of a subcircuit. The start-up file sets hsa behaviour,
+# as the kit's own spinit and signoff's runs do, because the models read W and nf differently without it.
+NOISE_RUN := build/noise
+NOISE_VDD := 1.8
+NOISE_TEMP := 27
+NOISE_FIGURES := fc_low_mhz noise_low_uvrms snr_low_db input_density_low_nv_rthz output_density_low_nv_rthz \
+  fc_high_mhz noise_high_uvrms snr_high_db input_density_high_nv_rthz output_density_high_nv_rthz
+
+noise: netlist extract
+	@mkdir -p $(NOISE_RUN) doc/runs
+	printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(NOISE_RUN)/.spiceinit
+	{ echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" tt'; \
+	  echo '.include "$(CURDIR)/build/extracted/rapgmc_bq1r.merged.spice"'; \
+	  for leaf in $(NETLISTS); do echo ".include \"$(CURDIR)/$$leaf\""; done; \
+	  echo '.temp $(NOISE_TEMP)'; echo '.param vdd=$(NOISE_VDD)'; } > $(NOISE_RUN)/header.spice
+	cd $(NOISE_RUN) && SPICE_USERINIT_DIR=$(CURDIR)/$(NOISE_RUN) ngspice -b -o noise.log $(CURDIR)/benches/noise.sp >/dev/null 2>&1 \
+	  || { echo "ngspice failed on benches/noise.sp, see $(NOISE_RUN)/noise.log" >&2; exit 1; }
+	@! grep -Eiq '^\s*(error|fatal)|simulation\(s\) aborted|failed' $(NOISE_RUN)/noise.log \
+	  || { echo "benches/noise.sp: an error in $(NOISE_RUN)/noise.log" >&2; exit 1; }
+	@grep -q 'redefinition of .subckt rapgmc_bq1r, ignored' $(NOISE_RUN)/noise.log \
+	  || { echo "benches/noise.sp: the extracted rapgmc_bq1r did not stand first" >&2; exit 1; }
+	{ echo "# written by make noise from build/extracted/rapgmc_bq1r.merged.spice and build/xschem/*.spice, plain ngspice (.noise, Sparse solver) at tt, $(NOISE_VDD) V, $(NOISE_TEMP) C"; \
+	  grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $(NOISE_RUN)/noise.log; } > $(NOISE_RUN)/noise.txt
+	@for figure in $(NOISE_FIGURES); do \
+	  grep -q "^$$figure = " $(NOISE_RUN)/noise.txt || { echo "benches/noise.sp printed no $$figure" >&2; exit 1; }; \
+	done
+	cp $(NOISE_RUN)/noise.txt doc/runs/noise.txt
 
 # LAYOUT
 # Magic's generators draw the first biquad with the replica into build/layout
