@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rapgmc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test measure-test review layout extract crossings noise
+.PHONY: all netlist typical test measure-test review layout extract crossings noise tables
 all: netlist typical
 
 netlist: $(NETLISTS)
@@ -86,6 +86,13 @@ noise: netlist extract
 	  grep -q "^$$figure = " $(NOISE_RUN)/noise.txt || { echo "benches/noise.sp printed no $$figure" >&2; exit 1; }; \
 	done
 	cp $(NOISE_RUN)/noise.txt doc/runs/noise.txt
+
+# TABLES
+# the results tables of README.md and doc/datasheet.md, from the sign-off runs and the noise record
+RUNS ?= build/signoff
+
+tables:
+	python3 doc/tables.py --runs $(RUNS)
 
 # LAYOUT
 # Magic's generators draw the first biquad with the replica into build/layout

@@ -17,43 +17,72 @@ The bias block trims `vbp` from a copy of one side of a cell at balance, CMFB in
 
 ## Results
 
-Figures from `signoff run signoff/rapgmc.toml`, in which every whole-IP bench simulates the extracted `rapgmc_bq1r` and the schematics of the other blocks; the block rows (lower half) come from their own benches at the same corners. Each limit is the specification's or, below the line, the design's own. `signoff/pending` lists what is not met or not built.
+The table is written by `make tables` from the sign-off runs of the IP and of the drawn block. Each limit above the line is the specification's, and each below it is the design's own. Source says whether a figure comes from the extracted layout (`rapgmc_bq1r` extracted, the other blocks from their schematics, as in every whole-IP bench), the schematic of one block alone, the model, or the drawn layout. `signoff/pending` lists what is not met or not built.
 
-| Row | Limit | tt | Worst corner | Run |
-|---|---|---|---|---|
-| Low-range cutoff (`fc_low`, `function_typical`) | 9.2 MHz to 10.8 MHz | 9.99 MHz | 9.76 MHz at ff_cold | `multitone_low` |
-| High-range cutoff (`fc_high`) | 18 MHz to 22 MHz | 19.85 MHz | 18.51 MHz at ff_cold | `multitone_high` |
-| THD, 300 mVpp differential at 1 MHz, low range (`thd`, `thd_stretch`) | -34 dBc (stretch -40 dBc) | -50.7 dBc | -42.7 dBc at ff_cold | `thd` |
-| Supply current (`supply_current`) | 4 mA at tt | 2.26 mA | | `startup` |
-| Cutoff sigma over mean, low and high range (`fc_low_sigma`, `fc_high_sigma`) | 2 % | 1.74 %, 1.96 % (30 samples) | | `mismatch` |
-| Differential output offset sigma (`offset_sigma`) | 8 mV | 4.17 mV (30 samples) | | `mismatch` |
-| vtune within 5 mV of final from enable, after a supply ramp (`startup_settle`) | 5 us | 2.36 us, 3.46 us | 4.84 us at ss_hot after a ramp | `startup` |
-| Replica loop error at the end of start-up (`startup_lock`) | 2 % | 0.04 % | 0.08 % at ss_cold | `startup` |
-| vtune overshoot after a clock step (`loop_step`) | 15 % | 0.2 % | 7.2 % at ff_cold | `startup` |
-| CMFB overshoot for a reference step (`cmfb_step`) | 15 % | 7.5 % | 8.1 % at ff_cold | `cmfb` |
-| Model against transistors (`model_fc_low`, `model_fc_high`, `group_delay_variation`) | 3 %, 3 % (stretch 5 %) | not built | | `model` |
-| Area of the drawn first biquad and replica (`drawn_area`) | stretch | 56,163 um2 | | `rapgmc_bq1r` |
-| Loop phase margin (`loop_margin`) | 60 deg | 78 deg | 64 deg at ff_cold | `loop_ac` |
-| Core-node common mode from vcm, and from the replica's input common mode (`node_common_mode`, `replica_common_mode`) | 2 mV | 0.13 mV, 0.11 mV | 0.51 mV, 0.50 mV at ss_hot | `startup` |
-| Core cutoff, 20 MHz range, loop amplifier holding the replica (`core_fc_high`) | 18 MHz to 22 MHz | 19.93 MHz | 21.66 MHz at ss_cold | `core_ac` |
-| Core group-delay variation up to the cutoff (`core_delay_low`, `core_delay_high`) | 2 % | 0.57 %, 1.23 % | 1.30 % at ff_cold, 3.41 % at ss_cold (missed) | `core_ac` |
-| Core gain at twice the cutoff (`core_stopband_low`, `core_stopband_high`) | -13 dB | -14.07 dB, -14.22 dB | -13.66 dB, -13.46 dB at ff_cold | `core_ac` |
-| Supply current with enable low and the clock running, less the testbench's reference (`disabled_current`) | 5 uA at tt | 2.3 uA | | `disabled` |
-| Largest gain from vdd to the output common mode (`supply_common_mode`, `supply_common_mode_high`) | -6 dB | -8.5 dB, -8.4 dB | -8.0 dB, -7.9 dB at ss_hot | `core_ac` |
-| Replica Gm at vtune = VDD - 0.2 V over its target (`tuning_ceiling`) | 1.15 or more | 2.01 | 1.24 at ss_hot | `tuning_range` |
-| Lock above the replica's turn-on (`tuning_floor`) | 0.15 V or more | 0.34 V | 0.23 V at ff_cold | `tuning_range` |
-| Chord error (`chord_error`) | 1.5 % | 0.27 % | 1.10 % at ss_cold | `tuning_range` |
-| Gm times rout at full swing (`gm_output_resistance`) | 50 or more | 86.7 | 59.8 at ss_hot | `tuning_range` |
-| Switched-capacitor resistance at tt, worst switch resistance (`scr_calibration`, `scr_switch`) | 0.5 %, 125 ohm | -0.22 %, 49 ohm | 108 ohm at ss_cold | `scr_cal` |
-| Cell and loop-amplifier offset sigma (`gm_offset_sigma`, `dda_offset_sigma`) | 2.5 mV, 1 mV | 1.92 mV, 0.68 mV | | `gm_offset`, `dda_offset` |
-| Loop amplifier up/down ratio, balance at VDD - 0.2 V (`dda_symmetry`, `dda_balance_top`) | 1.2, 0.5 mV | 1.04, -0.02 mV | 1.05 at ss_cold, -0.05 mV at ss_hot | `dda_updown` |
-| vtune drift and replica lock over the measurement windows (`window_*`, `startup_drift`) | 0.5 mV, 2 % | | 0.25 mV at ss_hot, 0.06 % at ss_cold | every whole-IP bench |
+<!-- tables.py: results -->
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa) and `signoff run signoff/rapgmc_bq1r.toml` (verdict PASS, report.json sha256 08feb7ee4021).
 
-The run ends with `core_delay_high` missed and the model rows open, both listed. The crossings of supply, temperature and passives that the specification's ranges allow are recorded in `doc/runs/crossing_*.txt` by `make crossings`. The other records in `doc/runs/` come from `make review` on an earlier cut of the schematic, before the drawn block and the present vbp trim, and are kept as the runs that the review table cites.
+| Row | Limit | tt | Worst corner | Bench | Source |
+|---|---|---|---|---|---|
+| Low-range -3 dB cutoff at typical, whole IP on transistors, loop running (`function_typical`) | 9.2 to 10.8 MHz at tt | 9.99 MHz | tt only | `multitone_low` | extracted |
+| Low-range -3 dB cutoff from a transient multitone, loop running (`fc_low`) | 9.2 to 10.8 MHz | 9.99 MHz | 9.76 MHz at ff_cold | `multitone_low` | extracted |
+| High-range -3 dB cutoff from a transient multitone, loop running (`fc_high`) | 18 to 22 MHz | 19.9 MHz | 18.5 MHz at ff_cold | `multitone_high` | extracted |
+| THD for a 300 mVpp differential 1 MHz tone, low range (`thd`) | -34 dBc or less | -50.7 dBc | -42.7 dBc at ff_cold | `thd` | extracted |
+| Supply current, loop running, quiet input (`supply_current`) | 4 mA or less at tt | 2.26 mA | tt only | `startup` | extracted |
+| Low-range cutoff sigma over mean, untrimmed, settled loop tuning voltage applied to an AC run of the core (`fc_low_sigma`) | 2 % or less | 1.74 % (sigma/mean of 30 samples) | tt only | `mismatch` | extracted |
+| High-range cutoff sigma over mean, untrimmed, same runs (`fc_high_sigma`) | 2 % or less | 1.96 % (sigma/mean of 30 samples) | tt only | `mismatch` | extracted |
+| Differential output offset sigma, untrimmed (`offset_sigma`) | 8 mV or less | 4.17 mV (sigma of 30 samples) | tt only | `mismatch` | extracted |
+| Time from enable until the tuning voltage stays within 5 mV of its final value (`startup_settle`) | 5 us or less | 2.36, 3.46 us | 4.84 us at ss_hot | `startup` | extracted |
+| Replica loop error at the end of start-up, also from a hold capacitor that starts at 0 V with the triode devices off (`startup_lock`) | 2 % or less | 0.038, 0.035 % | 0.081 % at ss_cold | `startup` | extracted |
+| Tuning voltage overshoot after a step of the clock frequency (`loop_step`) | 15 % or less | 0.22 % | 7.19 % at ff_cold | `startup` | extracted |
+| Output common-mode overshoot of a transconductor for a step of its reference, at its lightest and heaviest loads (`cmfb_step`) | 15 % or less | 2.76, 7.50, 0.24 % | 8.10 % at ff_cold | `cmfb` | extracted |
+| Model cutoff against transistors at the same corner, low range (`model_fc_low`) | 3 % or less | not measured | the model bench is not built yet | `model` | model |
+| Model cutoff against transistors at the same corner, high range (`model_fc_high`) | 3 % or less | not measured | the model bench is not built yet | `model` | model |
+| Passband group-delay variation up to the cutoff, from the model (`group_delay_variation`) | 5 % or less, stretch | not measured | there is no [[bench]] named model yet | `model` | model |
+| THD for a 300 mVpp differential 1 MHz tone, low range (`thd_stretch`) | -40 dBc or less, stretch | -50.7 dBc | -42.7 dBc at ff_cold | `thd` | extracted |
+| Area of the drawn first biquad with the replica transconductor (`drawn_area`) | none, stretch | 56,163 um2 | no corner | `rapgmc_bq1r` | drawn layout |
+| **The design's own limits** | | | | | |
+| Phase margin of the tuning loop, broken at the replica's triode gates (`loop_margin`) | 60 deg or more | 78.2 deg | 63.9 deg at ff_cold | `loop_ac` | extracted |
+| Cycle-mean switched-capacitor resistance against 2.5 kOhm, after calibration of Cs (`scr_calibration`) | -0.5 to 0.5 % at tt | -0.22 % | tt only | `scr_cal` | schematic |
+| Largest transmission-gate resistance over vcm +-150 mV, so that Ron Cs stays under 1 ns (`scr_switch`) | 125 ohm or less | 49.4 ohm | 108 ohm at ss_cold | `scr_cal` | schematic |
+| Replica Gm over its target at vtune = VDD - 0.2 V, the top of the range over which the loop amplifier holds balance (`tuning_ceiling`) | 1.15 or more | 2.01 | 1.24 at ss_hot | `tuning_range` | extracted |
+| Lock point above the replica's turn-on (10 % of target Gm) (`tuning_floor`) | 0.15 V or more | 0.34 V | 0.23 V at ff_cold | `tuning_range` | extracted |
+| Small-signal Gm over the chord Gm at v1 - v2, less one (`chord_error`) | -1.5 to 1.5 % | 0.27 % | 1.10 % at ss_cold | `tuning_range` | extracted |
+| Gm times output resistance of one cell at lock (`gm_output_resistance`) | 50 or more | 86.7 | 59.8 at ss_hot | `tuning_range` | extracted |
+| Input offset sigma of one transconductor at the typical lock point (`gm_offset_sigma`) | 2.5 mV or less | 1.92 mV (sigma of 40 samples) | tt only | `gm_offset` | schematic |
+| Loop amplifier: larger over smaller of the up and down currents for a 120 mV error either way (`dda_symmetry`) | 1.2 or less | 1.02 | 1.05 at ss_cold | `dda_updown` | schematic |
+| Loop amplifier's balance point at an output of VDD - 0.2 V against mid range (`dda_balance_top`) | -0.5 to 0.5 mV | -0.020 mV | -0.048 mV at ss_hot | `dda_updown` | schematic |
+| Loop amplifier input offset sigma (`dda_offset_sigma`) | 1 mV or less | 0.68 mV (sigma of 30 samples) | tt only | `dda_offset` | schematic |
+| Largest distance of a core node's common mode from vcm, loop running (`node_common_mode`) | 2 mV or less | 0.13 mV | 0.51 mV at ss_hot | `startup` | extracted |
+| Movement of vtune over the last microsecond of the multitone window (`window_drift`) | 0.5 mV or less | 0.032 mV | 0.071 mV at ss_hot | `multitone_low` | extracted |
+| Movement of vtune over the last microsecond of the multitone window, 20 MHz range (`window_drift_high`) | 0.5 mV or less | 0.030 mV | 0.036 mV at ss_hot | `multitone_high` | extracted |
+| Movement of vtune over the last microsecond of the distortion window (`window_drift_thd`) | 0.5 mV or less | 0.0015 mV | 0.020 mV at ss_hot | `thd` | extracted |
+| Movement of vtune over the last microsecond of start-up, from enable and after a supply ramp (`startup_drift`) | 0.5 mV or less | 0.00013, 0.000072 mV | 0.25 mV at ss_hot | `startup` | extracted |
+| Replica loop error over the multitone window, as in startup_lock (`window_lock`) | 2 % or less | 0.044 % | 0.061 % at ss_cold | `multitone_low` | extracted |
+| Replica loop error over the multitone window, 20 MHz range (`window_lock_high`) | 2 % or less | 0.039 % | 0.063 % at ss_cold | `multitone_high` | extracted |
+| 20 MHz range cutoff of the core with the loop amplifier holding the replica at 1/Rs (`core_fc_high`) | 18 to 22 MHz | 19.9 MHz | 21.7 MHz at ss_cold | `core_ac` | extracted |
+| Group-delay variation of the core up to the cutoff, 10 MHz range (`core_delay_low`) | 2 % or less | 0.57 % | 1.30 % at ff_cold | `core_ac` | extracted |
+| Group-delay variation of the core up to the cutoff, 20 MHz range (`core_delay_high`) | 2 % or less | 1.23 % | 3.41 % at ss_cold (missed) | `core_ac` | extracted |
+| Core gain at twice the cutoff against DC, 10 MHz range; the Bessel prototype gives -14.0 dB (`core_stopband_low`) | -13 dB or less | -14.1 dB | -13.7 dB at ff_cold | `core_ac` | extracted |
+| Core gain at twice the cutoff against DC, 20 MHz range (`core_stopband_high`) | -13 dB or less | -14.2 dB | -13.5 dB at ff_cold | `core_ac` | extracted |
+| Largest gain from vdd to the output common mode, 100 kHz to 100 MHz, 10 MHz range (`supply_common_mode`) | -6 dB or less | -8.53 dB | -8.02 dB at ss_hot | `core_ac` | extracted |
+| Largest gain from vdd to the output common mode, 100 kHz to 100 MHz, 20 MHz range (`supply_common_mode_high`) | -6 dB or less | -8.42 dB | -7.93 dB at ss_hot | `core_ac` | extracted |
+| Supply current with enable low and the clock running, less the bench's own reference into iref (`disabled_current`) | 5 uA or less at tt | 2.33 uA | tt only | `disabled` | extracted |
+| Largest distance of a core node's common mode from the replica's input common mode, last microsecond before the clock step (`replica_common_mode`) | 2 mV or less | 0.12 mV | 0.51 mV at ss_hot | `startup` | extracted |
+| **The drawn block alone, `signoff/rapgmc_bq1r.toml`** | | | | | |
+| First biquad f0 at a held tuning voltage, 10 MHz range; the Bessel prototype gives 15.59 MHz at the lock (`bq1r_f0_low`) | 8 to 32 MHz | 17.0 MHz | 11.3 MHz at ss_hot | `bq1r_ac` | extracted |
+| First biquad Q at a held tuning voltage, 10 MHz range; the prototype gives 0.564 (`bq1r_q_low`) | 0.45 to 0.7 | 0.55 | 0.52 at ss_hot | `bq1r_ac` | extracted |
+| First biquad f0 at a held tuning voltage, 20 MHz range; the prototype gives 31.18 MHz at the lock (`bq1r_f0_high`) | 14 to 64 MHz | 34.0 MHz | 23.7 MHz at ss_hot | `bq1r_ac` | extracted |
+| First biquad Q at a held tuning voltage, 20 MHz range; the prototype gives 0.564 (`bq1r_q_high`) | 0.45 to 0.7 | 0.54 | 0.50 at ss_hot | `bq1r_ac` | extracted |
+
+`core_delay_high` is missed: 3.41 % at ss_cold against 2 % (3.36 % at ss_hot, 2.01 % at ff_cold, 1.23 % at tt; extracted first biquad); the gate resistors cancel the phase lead of Gm at typical only, because they and the source-node capacitance follow different corners.
+<!-- end -->
+
+The crossings of supply, temperature and passives that the specification's ranges allow are recorded in `doc/runs/crossing_*.txt` by `make crossings`, and the noise estimate in `doc/runs/noise.txt` by `make noise`. The other records in `doc/runs/` come from `make review` on an earlier cut of the schematic, before the drawn block and the present vbp trim, and are kept as the runs that the review table cites.
 
 ## Drawn block
 
-`rapgmc_bq1r`, the first biquad with the replica, is drawn by `layout/rapgmc_bq1r.tcl` with Magic's device generators: the transconductor once as its own cell, placed six times in the row gm1, replica A, gm2, gm3, replica B, gm4, with common-centroid input pairs and the triode devices in a p-well isolated by deep n-well. C1 and C2 are arrays of one MIM unit each with a dummy ring and their bottom-plate range switches. The block measures 56,163 um2 against the 0.06 mm2 budget, each cell 6,729 um2.
+`rapgmc_bq1r`, the first biquad with the replica, is drawn by `layout/rapgmc_bq1r.tcl` with Magic's device generators: the transconductor once as its own cell, placed six times in the row gm1, replica A, gm2, gm3, replica B, gm4, with common-centroid input pairs and the triode devices in a p-well isolated by deep n-well. C1 and C2 are arrays of one MIM unit each with a dummy ring and their bottom-plate range switches. Its area against the 0.06 mm2 budget is in the table above and in the datasheet.
 
 ![rapgmc_bq1r](doc/plots/layout.png)
 
@@ -82,8 +111,10 @@ rapgmc has no logic, so there is no OpenROAD flow and no logic fault. Its plante
 | `make test` | What CI runs: the measurement tests, the netlists, the extraction, then `signoff run` of the drawn block and of the IP |
 | `make review` | The recorded block runs of the design review at every corner and crossing, into `doc/runs/` |
 | `make crossings` | Each block's shortest bench at the crossings of `benches/crossings.toml`, into `doc/runs/` |
+| `make noise` | The `.noise` estimate of `benches/noise.sp` at tt in plain ngspice, into `doc/runs/noise.txt` |
+| `make tables` | The results tables of this file and of `doc/datasheet.md` from the runs in `build/signoff/` (`RUNS=folder` for another copy) |
 
-The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, xschem, Magic, netgen and the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, xschem, Magic, netgen and the sky130A PDK under `$PDK_ROOT`, and Python 3.11 or later with NumPy and pytest. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -94,5 +125,5 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | `layout/` | The Magic script of the drawn block and the finger merge of its extraction |
 | `benches/` | ngspice decks, the slicer load, and `measure.py`, which takes figures from their waveforms |
 | `signoff/` | The configurations, the copy of the locked limits, and `pending` |
-| `doc/` | Datasheet, design review table, design notes, recorded runs and plots |
-| `tests/` | Tests of `measure.py` and of the finger merge, and the planted faults |
+| `doc/` | Datasheet, its table generator `tables.py`, design review table, design notes, recorded runs and plots |
+| `tests/` | Tests of `measure.py`, of the finger merge and of `doc/tables.py`, and the planted faults |
