@@ -29,10 +29,12 @@ vcore vcore 0 dc 0.9
 * of Gm at 2.67 per V, so the replica behind the switched resistors settles as if it drove 2.44 kOhm.
 * The opening of the switches still starts a slow tail of about 1.5 mV, which moved vtune by 0.27 mV
 * to 0.32 mV between the quarter-microseconds before 1.5 us (two samples), so the run stays 2 us long.
+.param rhold=2440 settle=2u
+.csparam stop = {settle}
 vheld held 0 pwl(0 1 2n 1 2.2n 0)
 sheldp v0p vcmr held 0 sheld
 sheldn v0n vcmr held 0 sheld
-.model sheld sw vt=0.5 vh=0.1 ron=2440 roff=1e12
+.model sheld sw vt=0.5 vh=0.1 ron={rhold} roff=1e12
 
 * DRIVER AND LOAD
 bdrvp drvp 0 v = v(vcm)
@@ -47,10 +49,12 @@ xslicer vdds 0 outp outn slicer_load
 .control
 set num_threads=1
 save v(vtune) v(outp) v(outn)
-tran 0.5n 2u 0 1n
+let first = stop - 1u
+let last = stop - 0.5u
+tran 0.5n $&stop 0 1n
 meas tran vtune_held find v(vtune) at=2n
-meas tran vtune_first avg v(vtune) from=1u to=1.5u
-meas tran vtune_last avg v(vtune) from=1.5u to=2u
+meas tran vtune_first avg v(vtune) from=$&first to=$&last
+meas tran vtune_last avg v(vtune) from=$&last to=$&stop
 let vtune_drift_mv = abs(vtune_last - vtune_first) * 1000
 let vtune_settle_mv = (vtune_last - vtune_held) * 1000
 print vtune_drift_mv vtune_settle_mv

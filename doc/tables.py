@@ -578,7 +578,7 @@ def model_block(ip, rows, pending):
     if folder.is_dir():
         names = []
         for corner in ip.config.corners:
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 path = folder / corner / log
                 if path.exists():
                     names += [match.group(1) for match in map(PRINTED.match, path.read_text(errors="replace").splitlines())
