@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rapgmc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test measure-test review layout extract crossings noise tables
+.PHONY: all netlist typical test measure-test review layout extract crossings noise tables model-records
 all: netlist typical
 
 netlist: $(NETLISTS)
@@ -121,3 +121,19 @@ measure-test:
 test: measure-test netlist extract
 	signoff run signoff/rapgmc_bq1r.toml
 	signoff run $(CONFIG)
+
+# MODEL RECORDS
+# long records of the model from the parameters that the sign-off run's model bench wrote at tt; the
+# record is written whether the measurement passes or fails
+RECORDS_FROM := build/signoff/rapgmc/spec/model/tt
+RECORDS := build/model_records
+
+model-records:
+	@test -s $(RECORDS_FROM)/parameters.txt || { echo "no $(RECORDS_FROM)/parameters.txt: run signoff first" >&2; exit 1; }
+	@mkdir -p $(RECORDS) doc/runs
+	cp $(RECORDS_FROM)/parameters.txt $(RECORDS)/
+	cd $(RECORDS) && verilator --binary --timing -Wno-fatal --top-module rapgmc_records_tb -Mdir obj -o records \
+	  $(CURDIR)/model/rapgmc_records_tb.sv $(CURDIR)/model/rapgmc.sv >verilator.log 2>&1 && ./obj/records >records.log
+	python3 model/records.py $(RECORDS) --eye-plot doc/plots/eye.png >$(RECORDS)/report.txt 2>&1; status=$$?; \
+	  { echo "# written by make model-records from the model with the parameters of $(RECORDS_FROM)"; \
+	    cat $(RECORDS)/report.txt; } >doc/runs/model_records.txt; exit $$status
