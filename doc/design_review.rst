@@ -113,7 +113,11 @@ results are kept in ``doc/runs/``.
      - The model bench must take its reference from the vtune to which the transistor loop settles at that
        corner (as ``mismatch`` does), or from the multitone cutoff, and the model must find its own lock from
        block parameters.
-     - Not built yet: the ``model`` bench is on the pending list with this rule.
+     - The ``model`` bench at every corner (rows ``model_fc_low``, ``model_fc_high``). Its reference is the
+       ``mismatch`` deck without mismatch, whose loop settles on its own clock, and the model locks on the Rs
+       and replica Gm of its own block runs. With one Cs unit of a switched-capacitor resistor on vss (the
+       planted fault ``scr_unit_on_vss``) both move together, 8.67 MHz in the model against 8.63 MHz in the
+       transistors at tt (bench run of the patched copy), so the reference follows the transistor loop.
 
 Review of the departures from the plan
 --------------------------------------
@@ -349,8 +353,14 @@ in CI.
    * - DR16
      - A model whose node capacitances are fitted from the core would hide every fault.
      - high
-     - Not built yet; the model and its rule are on the pending list.
-     - The ``model`` bench, when built.
+     - Node capacitances from block data only: MIM units and the open bank switches run one device each at the
+       corner, wiring from the extracted block's capacitors and the SPICE levels' wire loads, the cells' two-port
+       from a one-cell run and the slicer's input from its own run. The model steps by the trapezoidal rule at
+       0.1 ns, and its testbench checks its multitone gain and phase against the frequency response of the
+       same equations.
+     - ``model`` rows at every corner; the planted fault ``scr_unit_on_vss`` moves the model's cutoff to
+       8.67 MHz at tt and is caught by ``model_cutoff_low``. The bench's log names the netlist it simulates,
+       which begins with the extracted ``rapgmc_bq1r``.
    * - DR17
      - ``cmfb.sp`` copied bq1's C2 node by hand, so the extraction would never reach it.
      - medium

@@ -88,6 +88,27 @@ The crossings of supply, temperature and passives that the specification's range
 
 `signoff/rapgmc_bq1r.toml` holds the block alone: DRC in both rule decks, LVS, and f0 and Q of the biquad at a held vtune at three corners on the extracted netlist, with a planted layout fault for LVS. `make extract` writes the block's extraction (capacitance only) and merges the fingers of each transistor into one device, and every whole-IP bench of `signoff/rapgmc.toml` then simulates that netlist in place of the block's schematic. The schematic carries the drawn finger widths, because the models bin on them. The other blocks are simulated from their schematics with estimated wire loads.
 
+## Model
+
+`model/rapgmc.sv` is a real-number model of the filter, the tuning loop and the offsets. The five node pairs of the filter are stepped by the trapezoidal rule at 0.1 ns. Each transconductor is stamped as its measured two-port (Gm, output conductance, and input, output, feed-forward and reverse capacitance, each against vtune), and each node carries its MIM units, wiring, bank switches and, at the output, the slicer's input. In the loop the replica drives its current into the cycle-mean resistance Rs of the switched-capacitor resistors and their shunt capacitance, and the loop amplifier integrates the error on its Miller capacitor within its up and down currents, with its zero resistor and the tuning line's RC after it. `range` and `enable` act as in the IP, and the model finds its own lock.
+
+The `model` bench of `signoff/rapgmc.toml` makes the parameters at each corner from block runs through the netlist that signoff gives it, with the extracted `rapgmc_bq1r` first:
+
+| Parameter | Run |
+|---|---|
+| Two-port of a transconductor against vtune | `benches/model_cell.sp`, one `rapgmc_gm` with its outputs held on vcm |
+| Replica chord Gm against vtune | `benches/model_cell.sp`, the drawn block's replica with its outputs at the lock's levels |
+| MIM units, open bank switches, resistors, slicer input | a deck that the bench writes from the netlists, one device of each kind |
+| Wiring of each node | the capacitors of the extracted block and the wire loads of the SPICE levels |
+| Rs | `benches/model_scr.sp`, `rapgmc_scr` with real clocks and the loop amplifier on its outputs |
+| Loop amplifier Gm, slewing currents and offset | `benches/model_dda.sp` |
+
+No node capacitance is fitted from the core. The testbench (`model/rapgmc_tb.sv`) starts the loop from enable and checks the settled vtune against the lock that the parameters give, the settling time against a slew and single-pole estimate, the multitone gain and phase of each range against the frequency response of the same equations, and the output offset of a second instance with a known offset in each cell. It fails on a NaN output, and the bench requires zero failed checks in Icarus Verilog and in Verilator and the same figures from both. The transistor reference is the `mismatch` deck without mismatch: the transistor loop settles on its own clock (2 us, or 4 us where it had not settled), and the core's AC run at that vtune gives the cutoffs. The model's own cutoff is printed too, and at tt it is held to the 10 MHz window (`model_cutoff_low`), which catches the planted fault `scr_unit_on_vss`.
+
+`make model-records` runs the model from the parameters of the sign-off run's model bench at tt for the records too long for CI: the response on a 0.1 MHz and 0.2 MHz grid with its group delay, PRBS7 at 12.5 Mbit/s and 25 Mbit/s with the eye, and the spectrum of each record. The specification names no data rate, so the rates are taken at 0.8 times each cutoff. The results are in `doc/runs/model_records.txt` and the eyes in `doc/plots/eye.png`.
+
+![Eyes from the model](doc/plots/eye.png)
+
 ## Departures from the plan
 
 | Part | Plan | Design | Reason |
@@ -99,7 +120,7 @@ The crossings of supply, temperature and passives that the specification's range
 
 The design notes (`doc/design_notes.md`) keep each failure met on the way, with its cause and fix, and the review table (`doc/design_review.rst`) each finding of the reviews with its test.
 
-rapgmc has no logic, so there is no OpenROAD flow and no logic fault. Its planted faults are patches applied to a copy: the range switches of bq2's C3 bank with their gates on vdd (caught by `core_fc_high`), and one switched unit a side in both banks of the drawn block shorted as a spare instead of strapped (caught by LVS).
+rapgmc has no logic, so there is no OpenROAD flow and no logic fault. Its planted faults are patches applied to a copy: the range switches of bq2's C3 bank with their gates on vdd (caught by `core_fc_high`), one of the four Cs units of a switched-capacitor resistor with its top plate on vss (caught by the model's own cutoff, `model_cutoff_low`), and one switched unit a side in both banks of the drawn block shorted as a spare instead of strapped (caught by LVS).
 
 ## Use
 
@@ -112,9 +133,10 @@ rapgmc has no logic, so there is no OpenROAD flow and no logic fault. Its plante
 | `make review` | The recorded block runs of the design review at every corner and crossing, into `doc/runs/` |
 | `make crossings` | Each block's shortest bench at the crossings of `benches/crossings.toml`, into `doc/runs/` |
 | `make noise` | The `.noise` estimate of `benches/noise.sp` at tt in plain ngspice, into `doc/runs/noise.txt` |
+| `make model-records` | The model's long records at tt from the sign-off run's parameters, into `doc/runs/model_records.txt` and `doc/plots/eye.png` |
 | `make tables` | The results tables of this file and of `doc/datasheet.md` from the runs in `build/signoff/` (`RUNS=folder` for another copy) |
 
-The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, xschem, Magic, netgen and the sky130A PDK under `$PDK_ROOT`, and Python 3.11 or later with NumPy and pytest. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, xschem, Magic, netgen, Icarus Verilog, Verilator and the sky130A PDK under `$PDK_ROOT`, and Python 3.11 or later with NumPy and pytest (and Matplotlib for `make model-records`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -123,7 +145,8 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | `xschem/` | Leaf schematics: `rapgmc_gm`, `rapgmc_dda`, `rapgmc_scr`, `rapgmc_bias` |
 | `spice/` | `rapgmc_bq1r`, `rapgmc_bq2`, `rapgmc_lp1`, the core `rapgmc_core`, the loop `rapgmc_tuning` with `rapgmc_tline`, and the top level `rapgmc` |
 | `layout/` | The Magic script of the drawn block and the finger merge of its extraction |
-| `benches/` | ngspice decks, the slicer load, and `measure.py`, which takes figures from their waveforms |
+| `benches/` | ngspice decks, the slicer load, `measure.py`, which takes figures from their waveforms, and `model.py`, the model bench |
 | `signoff/` | The configurations, the copy of the locked limits, and `pending` |
 | `doc/` | Datasheet, its table generator `tables.py`, design review table, design notes, recorded runs and plots |
-| `tests/` | Tests of `measure.py`, of the finger merge and of `doc/tables.py`, and the planted faults |
+| `model/` | The real-number model, its self-checking testbench, the records testbench and `records.py`, which measures the records |
+| `tests/` | Tests of `measure.py`, of the finger merge, of `doc/tables.py`, of the model bench's parsing and of `records.py`, and the planted faults |

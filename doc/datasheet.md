@@ -174,7 +174,7 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 
 ## Model
 
-The real-number model is to be checked against the transistors at each corner. Its figures are listed here from the `model` bench of the run when it has one.
+The real-number model (`model/rapgmc.sv`, described in the README) takes its parameters from block runs at each corner and finds its own lock. Its cutoffs are compared with the core's at the vtune to which the transistor loop settles at the same corner. The group-delay variation and the long records below come from the model alone.
 
 <!-- tables.py: model -->
 Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).

@@ -61,3 +61,10 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Common mode of the drawn cells.** In the running filter the extracted cells of the first biquad sat 5 mV to 8 mV lower than the schematic cells of the second biquad (`startup` at tt, ss_hot, ss_cold, ff_cold: -4.9, -7.8, -10.3 and -3.2 mV from vcm against +0.7, -1.2, -2.0 and +1.7 mV). The layout script draws the tails as four fingers of 15 um, the load cascodes as five of 8 um, the sense tails as two of 6 um and the input pair as four of 7.5 um, where the schematic said six of 10 um, ten of 4 um, one of 12 um and two of 15 um. LVS compares total widths and passed, but the models bin on finger width, so the currents moved by about 1 %, and at the CMFB's 0.16 uA/mV that is -5 mV. Operating points of one biquad at a held vtune (schematic with the drawn finger widths against the extracted block, tt) read -5.00 and -4.95 mV; one change at a time put -2.7 mV on the sense tails, -1.6 mV on the tails, -1.1 mV on the cascodes and nothing on the pair. The schematic now carries the drawn finger widths.
 - **vbp trim from a cell at balance.** The half-cell trim set the fixed loads to 0.70 of the tails, and the CMFB had to supply the other 0.30 from its sense tails (0.2 of a tail) through its 1.5 mirror. With the drawn finger widths the sense tails give 0.191 to 0.195 of a tail and the mirror 1.465 to 1.498, so the CMFB fell 3.5 % (tt) to 8 % (ss_cold) short, and a cell settled -3.3 mV (ff_cold) to -10.4 mV (ss_cold) from vcm at an operating point. The trim now copies one side of a cell at balance at full size: fixed load, cascode, input device, tail, and the common-mode loads driven by a copy of the CMFB with both sense pairs on vcm, each with the drawn finger widths. The trim then sets vbp so that fixed and common-mode loads together carry the tail current at vcm. With the old follower (an nfet_01v8_lvt from vdd into vbp, gate on the copy's output) the same operating points read +0.7 (tt), -1.5 (ss_cold), -0.5 (ss_hot) and +1.3 mV (ff_cold) on the extracted block, but +3.4 mV at ss, 85 C, 1.98 V with low passives, because the copy's output sat at vbp plus the follower's VGS, 0.19 V below to 0.48 V above vcm, and moved the copy's cascode source by up to 12 mV. A differential pair on a 20 uA tail now compares the copy's output with vcm and returns the sink's surplus (5 to 11 uA) into vbp through a PMOS mirror. The copy's output then sits within 53 mV of vcm, and every core node within 0.5 mV of vcm at the four corners and at seven crossings of supply, temperature and passives (operating points of the whole IP with the loop held, extracted block). The trim loop had 27 to 38 degrees of margin with the follower and 58 to 72 degrees with the pair and a 50 kOhm zero; the zero is now 75 kOhm, which gives 67 to 78 degrees (AC runs broken at the pair's input, tt, ss_cold, ff_cold and ff 85 C 1.62 V). The bias draws about 62 uA more than with the half-cell trim (2.275 mA against 2.213 mA for the whole IP at an operating point at tt).
 - **Current with enable low.** With the clock running and enable low the IP drew about 117 uA, most of it in the phase buffers of the switched-capacitor resistors. The first stage of each phase is now a NAND with enable (its two series NMOS at twice the old width, so the 1.3 pF of PMOS switch gates is pulled down as before, and `scr_cal` at tt moves from -0.18 % to -0.22 %). A whole-IP transient with enable low (`disabled`) then still read 30 uA at tt in the loop amplifier: the hold plate (foldy) and n1 were pulled to vdd, the cascode gates and the fold-source line to vss, so the fold sources passed current from foldy back into the switched-off vdds and on through the bias diodes and cascodes into mx, which is held at vss. The cascode gates now rest at vdd, which left 17 uA through the fold source into the vdds bias diodes, and the plate's pull-up is a W=0.42 L=4 device that holds it near 1.33 V at tt. The IP then draws 2.3 uA at tt (1.2 uA to 4.0 uA over the corners) with enable low, besides the testbench's 20 uA reference.
+
+## Real-number model
+
+- **Reference start at ss_hot.** The `mismatch` deck holds each replica output to vcmr through a bench switch of 2440 ohm for its operating point, which lands near the clocked lock at tt only. Run as the model's reference at ss_hot it started 108 mV below the clocked lock and stopped on its settling check. The hold now follows the corner's Rs from the model's own SCR run (scaled by 2440/2495), but the held point still lay 40 mV below the clocked lock at ss_hot, because the held operating point sits at about Rs + 185 ohm there against Rs + 64 ohm at tt (the replica's chord Gm read at both vtune values). The cause of that offset is not traced. The model bench runs the deck again for 4 us where it has not settled in 2 us, and the clocked lock it then reads (1.2146 V) lies within 2.8 mV of the model's.
+- **A fault that stopped the simulator.** The first planted fault for the model left one Cs unit's top plate on a net of its own. ngspice found no operating point with the floating plate, so the bench stopped instead of moving a figure. The slip is now the top plate labelled vss, which takes the unit out of the circuit, raises the positive resistor by a third and moves the model's cutoff from 10.12 MHz to 8.67 MHz at tt (`model` bench run of the patched copy).
+- **Icarus Verilog.** Icarus accepts neither unpacked arrays as function arguments nor output arguments of functions, so the model's solver works on arrays of the module, and the frequency response is a task. Factoring the filter's matrix at every step took the testbench to 65 s in Icarus; the factors are now kept until vtunec has moved by 1 uV or the range changes, which moves Gm by a few parts per million, and the testbench takes about 40 s.
+- **Model against transistors.** The model's 10 MHz cutoff reads 0.5 % to 1.9 % above the transistors' (largest at ss_hot), and its 20 MHz cutoff within 1.3 % (`model` bench, four corners, extracted block). The model's lock agrees with the clocked transistor loop within 0.7 mV to 2.8 mV of vtune, so the Rs taken from `rapgmc_scr` with the loop amplifier on its outputs and the replica's chord Gm at the lock's output levels carry the loop. The remaining low-range error is not traced; the cells of the drawn block are stamped with the schematic cell's two-port, and the extraction's wiring inside those cells is not counted.
