@@ -34,8 +34,8 @@ xslicer vdds 0 outp outn slicer_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(step) v(xcore.n2p) v(xcore.n2n) v(xcore.xbq1r.n1p) v(xcore.xbq1r.n1n) v(v0p) v(v0n) v(vtune)
+save v(step) v(xcore.n2p) v(xcore.n2n) v(xcore.xbq1r.n1p) v(xcore.xbq1r.n1n) v(v0p) v(v0n) v(vtune) v(phi1)
 tran 0.1n 8u 0 0.5n
 linearize
-wrdata waves.txt v(step) v(xcore.n2p) v(xcore.n2n) v(xcore.xbq1r.n1p) v(xcore.xbq1r.n1n) v(v0p) v(v0n) v(vtune)
+wrdata waves.txt v(step) v(xcore.n2p) v(xcore.n2n) v(xcore.xbq1r.n1p) v(xcore.xbq1r.n1n) v(v0p) v(v0n) v(vtune) v(phi1)
 .endc

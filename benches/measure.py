@@ -6,7 +6,6 @@ import sys
 
 import numpy as np
 
-CLOCK_PERIOD = 20e-9
 SETTLE_BAND = 5e-3
 EDGE_FRACTION = 0.01
 TURNON_FRACTION = 0.1
@@ -96,9 +95,14 @@ def strongest_tone(time, values, start, stop, points=20000):
     return (1 + int(np.argmax(spectrum[1:]))) / (stop - start)
 
 
-def period_means(time, values, start, stop, period=CLOCK_PERIOD):
-    """Means over whole clock periods, which take out the switched-capacitor ripple."""
-    count = int(math.floor((stop - start) / period + 1e-6))
+def period_means(time, values, start, stop, period):
+    """Means over whole clock periods, which take out the switched-capacitor ripple.
+
+    A window within 1e-4 periods of a whole number holds that number, so that a period measured a few
+    femtoseconds long does not drop the last one.
+    """
+    periods = (stop - start) / period
+    count = round(periods) if abs(periods - round(periods)) < 1e-4 else int(math.floor(periods))
     if count < 1:
         raise MeasureError("the window is shorter than one clock period")
     edges = start + period * np.arange(count + 1)
@@ -147,6 +151,19 @@ def clock_step(time, clock):
     return float(edges[index]), before, after
 
 
+def clock_period(time, waves):
+    """Period of a clock that must not step, from v(phi1), to the nearest picosecond.
+
+    The decks type their clock periods in whole picoseconds. The interpolated edges scatter by up to a
+    femtosecond, which over 100 clock-period means shifts the last by 0.1 ps, enough to move a drift of
+    a few microvolts or a small overshoot in its fourth digit.
+    """
+    step, period, _ = clock_step(time, vector(waves, "v(phi1)"))
+    if step is not None:
+        raise MeasureError(f"the clock steps at {step:g} s")
+    return round(period * 1e12) / 1e12
+
+
 def startup_window(time, waves):
     """From the enable edge to the clock step, or to the end of the run where the clock does not step."""
     step, period, _ = clock_step(time, vector(waves, "v(phi1)"))
@@ -178,7 +195,7 @@ def thd_dbc(time, values, fundamental, start, stop, harmonics=9):
     return 20 * math.log10(math.sqrt(sum(level ** 2 for level in rest)) / base)
 
 
-def drift(time, values, stop, span=LAST_SPAN, period=CLOCK_PERIOD, tones=()):
+def drift(time, values, stop, period, span=LAST_SPAN, tones=()):
     """How far the mean over the last span before stop lies from the mean over the span before it.
 
     A span of 1 us holds whole clock periods and whole periods of every tone on the 1 MHz grid, so the
@@ -199,7 +216,7 @@ def drift(time, values, stop, span=LAST_SPAN, period=CLOCK_PERIOD, tones=()):
     return float(abs(np.mean(means[half:]) - np.mean(means[:half])))
 
 
-def lock_error_pct(time, waves, start, stop, period=CLOCK_PERIOD):
+def lock_error_pct(time, waves, start, stop, period):
     """Replica loop error as a magnitude, in % of v1 - v2.
 
     The error is the mean over whole clock periods of (v0p - v0n) - (v1 - v2), over the mean of v1 - v2.
@@ -213,7 +230,7 @@ def lock_error_pct(time, waves, start, stop, period=CLOCK_PERIOD):
     return float(abs(np.mean(error)) / np.mean(level) * 100)
 
 
-def below_turnon_time(time, waves, start, stop, period=CLOCK_PERIOD):
+def below_turnon_time(time, waves, start, stop, period):
     """Time from start that vtune spends under the turn-on of the triode devices.
 
     It ends with the last clock period in which the mean of v0p - v0n lies under 10 % of the final
@@ -235,7 +252,7 @@ def below_turnon_time(time, waves, start, stop, period=CLOCK_PERIOD):
     return float(centres[below[-1]] + period / 2 - start)
 
 
-def settle_time(time, values, start, stop, band=SETTLE_BAND, period=CLOCK_PERIOD):
+def settle_time(time, values, start, stop, period, band=SETTLE_BAND):
     """Time after start at which the period-averaged value last lies outside the band around its final value.
 
     A value that never leaves the band around its first period mean has not started, and fails.
@@ -250,14 +267,14 @@ def settle_time(time, values, start, stop, band=SETTLE_BAND, period=CLOCK_PERIOD
     return float(centres[outside[-1]] + period / 2 - start)
 
 
-def overshoot_pct(time, values, step, stop, span=LAST_SPAN, averaged=True, period_before=CLOCK_PERIOD,
-                  period_after=CLOCK_PERIOD):
+def overshoot_pct(time, values, step, stop, periods=None, span=LAST_SPAN):
     """Overshoot of a step response, in % of the step, from clock-period means or from the samples themselves.
 
-    A step of the clock frequency changes the period over which the means must be taken, so the
-    means after the step use period_after.
+    periods holds the clock periods before and after the step for the means, and None takes the samples.
+    A step of the clock frequency changes the period over which the means must be taken.
     """
-    if averaged:
+    if periods:
+        period_before, period_after = periods
         _, before = period_means(time, values, step - span, step, period_before)
         centres, after = period_means(time, values, step, stop, period_after)
     else:
@@ -286,35 +303,46 @@ def multitone(args, waves):
     tones, span, stop = read_stimulus(args.stimulus)
     time = waves["time"]
     start, stop = window(time, stop - span, stop)
+    period = clock_period(time, waves)
     output = differential(waves, "v(outp)", "v(outn)")
     source = differential(waves, "v(inp)", "v(inn)")
     gains = [abs(phasor(time, output, tone, start, stop)) / abs(phasor(time, source, tone, start, stop)) for tone in tones]
     lowest = int(np.argmin(tones))
     return [("fc_mhz", cutoff(tones, gains) / 1e6),
             ("passband_gain_db", 20 * math.log10(gains[lowest])),
-            ("lock_error_pct", lock_error_pct(time, waves, start, stop)),
-            ("vtune_drift_mv", drift(time, vector(waves, "v(xdut.vtune)"), stop, tones=tones) * 1e3)]
+            ("lock_error_pct", lock_error_pct(time, waves, start, stop, period)),
+            ("vtune_drift_mv", drift(time, vector(waves, "v(xdut.vtune)"), stop, period, tones=tones) * 1e3)]
 
 
 def thd(args, waves):
-    """THD of the differential output at the input's strongest tone, over the span that ends the run."""
-    if not args.span:
-        raise MeasureError("no span given")
+    """THD of the differential output at the deck's one tone, over the span before stop.
+
+    The input's strongest line must lie at that tone, so that a stimulus file that does not match the
+    run fails.
+    """
+    if not args.stimulus:
+        raise MeasureError("no stimulus file given")
+    tones, span, stop = read_stimulus(args.stimulus)
+    if len(tones) != 1:
+        raise MeasureError(f"{len(tones)} tones given, where a distortion run has one")
     time = waves["time"]
-    start, stop = window(time, time[-1] - args.span, time[-1])
-    fundamental = strongest_tone(time, differential(waves, "v(inp)", "v(inn)"), start, stop)
+    start, stop = window(time, stop - span, stop)
+    period = clock_period(time, waves)
+    strongest = strongest_tone(time, differential(waves, "v(inp)", "v(inn)"), start, stop)
+    if abs(strongest - tones[0]) > 0.5 / span:
+        raise MeasureError(f"the input's strongest tone lies at {strongest:g} Hz, not at {tones[0]:g} Hz")
     output = differential(waves, "v(outp)", "v(outn)")
-    return [("thd_dbc", thd_dbc(time, output, fundamental, start, stop)),
-            ("vtune_drift_mv", drift(time, vector(waves, "v(xdut.vtune)"), stop) * 1e3)]
+    return [("thd_dbc", thd_dbc(time, output, tones[0], start, stop)),
+            ("vtune_drift_mv", drift(time, vector(waves, "v(xdut.vtune)"), stop, period, tones=tones) * 1e3)]
 
 
 def startup(args, waves):
     """Settling, loop error at the end, vtune drift, and time under the triode devices' turn-on."""
     time, vtune = waves["time"], vector(waves, "v(xdut.vtune)")
     start, stop, period = startup_window(time, waves)
-    return [("settle_us", settle_time(time, vtune, start, stop, period=period) * 1e6),
+    return [("settle_us", settle_time(time, vtune, start, stop, period) * 1e6),
             ("lock_error_pct", lock_error_pct(time, waves, stop - LAST_SPAN, stop, period)),
-            ("vtune_drift_mv", drift(time, vtune, stop, period=period) * 1e3),
+            ("vtune_drift_mv", drift(time, vtune, stop, period) * 1e3),
             ("below_turnon_us", below_turnon_time(time, waves, start, stop, period) * 1e6)]
 
 
@@ -325,8 +353,7 @@ def clock_step_bench(args, waves):
     if step is None:
         raise MeasureError("the clock does not step")
     window(time, step - LAST_SPAN, time[-1])
-    overshoot = overshoot_pct(time, vector(waves, "v(xdut.vtune)"), step, time[-1], period_before=before,
-                              period_after=after)
+    overshoot = overshoot_pct(time, vector(waves, "v(xdut.vtune)"), step, time[-1], periods=(before, after))
     return [("step_overshoot_pct", overshoot)]
 
 
@@ -367,12 +394,13 @@ def cmfb(args, waves):
     time = waves["time"]
     step = edge_time(time, vector(waves, "v(step)"))
     window(time, step - LAST_SPAN, time[-1])
+    period = clock_period(time, waves)
     figures = []
     for name in args.nodes:
         level = (vector(waves, f"v({name}p)") + vector(waves, f"v({name}n)")) / 2
-        figures.append(("overshoot_pct", overshoot_pct(time, level, step, time[-1], averaged=False)))
+        figures.append(("overshoot_pct", overshoot_pct(time, level, step, time[-1])))
     replica = (vector(waves, "v(v0p)") + vector(waves, "v(v0n)")) / 2
-    figures.append(("overshoot_pct", overshoot_pct(time, replica, step, time[-1])))
+    figures.append(("overshoot_pct", overshoot_pct(time, replica, step, time[-1], periods=(period, period))))
     return figures
 
 
@@ -385,7 +413,6 @@ def main(argv=None):
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("waves", help="wrdata file")
     parser.add_argument("--stimulus", help="file of tones, span and stop that the deck writes")
-    parser.add_argument("--span", type=float, help="window before the end of the run, s")
     parser.add_argument("--nodes", nargs="*", default=[], help="node pairs NAMEp and NAMEn")
     args = parser.parse_args(argv)
     try:

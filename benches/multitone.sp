@@ -32,10 +32,10 @@ set num_threads=1
 echo tones $&tone1 $&tone2 $&tone3 $&tone4 $&tone5 $&tone6 $&tone7 $&tone8 $&tone9 > stimulus.txt
 echo span $&span >> stimulus.txt
 echo stop $&stop >> stimulus.txt
-save v(outp) v(outn) v(inp) v(inn) v(xdut.vtune) v(xdut.v0p) v(xdut.v0n) v(xdut.v1) v(xdut.v2)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.vtune) v(xdut.v0p) v(xdut.v0n) v(xdut.v1) v(xdut.v2) v(phi1)
 tran 0.5n $&stop 0 1n
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(outp) v(outn) v(inp) v(inn) v(xdut.vtune) v(xdut.v0p) v(xdut.v0n) v(xdut.v1) v(xdut.v2)
+wrdata waves.txt v(outp) v(outn) v(inp) v(inn) v(xdut.vtune) v(xdut.v0p) v(xdut.v0n) v(xdut.v1) v(xdut.v2) v(phi1)
 .endc

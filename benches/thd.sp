@@ -3,18 +3,25 @@ thd: distortion of a 300 mVpp differential 1 MHz tone in the 10 MHz range, whole
 .include clock.sp
 .include harness.sp
 
-.param vdd=1.8 incm=0
+.param vdd=1.8 incm=0 tone=1meg span=2u stop=8.5u
 vsup vdd 0 {vdd}
 venable enable 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 vrange range 0 0
-vtone sig 0 sin(0 150m 1meg)
+vtone sig 0 sin(0 150m {tone})
+
+* STIMULUS FOR THE POST
+* measure.py reads the tone and the window from stimulus.txt
+.csparam tone={tone} span={span} stop={stop}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.vtune)
-tran 0.5n 8.5u 0 1n
+echo tones $&tone > stimulus.txt
+echo span $&span >> stimulus.txt
+echo stop $&stop >> stimulus.txt
+save v(outp) v(outn) v(inp) v(inn) v(xdut.vtune) v(phi1)
+tran 0.5n $&stop 0 1n
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(outp) v(outn) v(inp) v(inn) v(xdut.vtune)
+wrdata waves.txt v(outp) v(outn) v(inp) v(inn) v(xdut.vtune) v(phi1)
 .endc

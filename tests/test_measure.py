@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 STEP = 0.5e-9
+PERIOD = 20e-9
 
 
 def first_order(frequencies, corner):
@@ -114,47 +115,47 @@ def test_settle_time_of_an_exponential():
     time = np.linspace(0, 10e-6, 100001)
     tau = 0.5e-6
     values = 1.0 - np.exp(-np.clip(time - 1e-6, 0, None) / tau)
-    assert measure.settle_time(time, values, 1e-6, 10e-6) == pytest.approx(tau * math.log(1 / 5e-3), abs=0.03e-6)
+    assert measure.settle_time(time, values, 1e-6, 10e-6, PERIOD) == pytest.approx(tau * math.log(1 / 5e-3), abs=0.03e-6)
 
 
 def test_settle_time_fails_when_never_settled():
     time = np.linspace(0, 4e-6, 40001)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, 0.1 * time / 4e-6, 0, 4e-6)
+        measure.settle_time(time, 0.1 * time / 4e-6, 0, 4e-6, PERIOD)
 
 
 def test_settle_time_fails_when_never_started():
     time = np.linspace(0, 4e-6, 40001)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, 0.3 + 4e-3 * time / 4e-6, 0, 4e-6)
+        measure.settle_time(time, 0.3 + 4e-3 * time / 4e-6, 0, 4e-6, PERIOD)
 
 
 @pytest.mark.parametrize("initial, final", [(0.9, 1.0), (1.0, 0.9)])
 def test_overshoot_in_either_direction(initial, final):
     time = np.linspace(0, 12e-6, 240001)
     values = second_order_step(time, 2e-6, initial, final, 0.5)
-    assert measure.overshoot_pct(time, values, 2e-6, 12e-6) == pytest.approx(peak_overshoot(0.5), abs=0.5)
+    assert measure.overshoot_pct(time, values, 2e-6, 12e-6, (PERIOD, PERIOD)) == pytest.approx(peak_overshoot(0.5), abs=0.5)
 
 
 def test_overshoot_of_a_damped_step_is_small():
     time = np.linspace(0, 12e-6, 240001)
     values = second_order_step(time, 2e-6, 0.9, 1.0, 0.95)
-    assert measure.overshoot_pct(time, values, 2e-6, 12e-6) < 0.5
+    assert measure.overshoot_pct(time, values, 2e-6, 12e-6, (PERIOD, PERIOD)) < 0.5
 
 
 def test_raw_overshoot_sees_ringing_that_clock_means_hide():
     time = np.linspace(0, 3e-6, 300001)
     values = second_order_step(time, 2e-6, 1.0, 1.02, 0.3, natural=2 * math.pi * 100e6)
-    assert measure.overshoot_pct(time, values, 2e-6, 3e-6, averaged=False) == pytest.approx(peak_overshoot(0.3), abs=1)
-    assert measure.overshoot_pct(time, values, 2e-6, 3e-6) < peak_overshoot(0.3) / 2
+    assert measure.overshoot_pct(time, values, 2e-6, 3e-6) == pytest.approx(peak_overshoot(0.3), abs=1)
+    assert measure.overshoot_pct(time, values, 2e-6, 3e-6, (PERIOD, PERIOD)) < peak_overshoot(0.3) / 2
 
 
 @pytest.mark.parametrize("slope", [1e-3, -1e-3])
 def test_drift_ignores_tones_and_ripple(slope):
     time = np.linspace(0, 3e-6, 300001)
     tones = 2e-3 * np.sin(2 * math.pi * 1e6 * time) + 1e-3 * np.sin(2 * math.pi * 7e6 * time) + 1e-3 * np.sin(2 * math.pi * 50e6 * time)
-    assert measure.drift(time, 1.0 + tones, 3e-6) < 1e-5
-    assert measure.drift(time, 1.0 + tones + slope * time / 1e-6, 3e-6) == pytest.approx(1e-3, rel=0.01)
+    assert measure.drift(time, 1.0 + tones, 3e-6, PERIOD) < 1e-5
+    assert measure.drift(time, 1.0 + tones + slope * time / 1e-6, 3e-6, PERIOD) == pytest.approx(1e-3, rel=0.01)
 
 
 @pytest.mark.parametrize("phase", [0, 1, 2])
@@ -162,14 +163,22 @@ def test_drift_takes_out_a_tone_that_does_not_fit_the_span(phase):
     time = np.arange(0, 3e-6, STEP)
     tones = 50e-6 * np.sin(2 * math.pi * 0.5e6 * time + phase) + 1e-3 * np.sin(2 * math.pi * 7e6 * time)
     values = 1.0 + tones + 0.1e-3 * time / 1e-6
-    assert measure.drift(time, values, 2.5e-6, tones=[0.5e6, 7e6]) == pytest.approx(0.1e-3, rel=0.01)
+    assert measure.drift(time, values, 2.5e-6, PERIOD, tones=[0.5e6, 7e6]) == pytest.approx(0.1e-3, rel=0.01)
 
 
 def test_period_means_remove_clock_ripple():
     time = np.linspace(0, 1e-6, 100001)
     values = 0.5 + 0.01 * np.sin(2 * math.pi * 50e6 * time)
-    _, means = measure.period_means(time, values, 0, 1e-6)
+    _, means = measure.period_means(time, values, 0, 1e-6, PERIOD)
     assert np.max(np.abs(means - 0.5)) < 1e-6
+
+
+@pytest.mark.parametrize("error", [-1e-7, 1e-7])
+def test_period_means_keep_every_period_of_a_measured_clock(error):
+    time = np.linspace(0, 2e-6, 200001)
+    centres, _ = measure.period_means(time, 0 * time, 0, 2e-6, PERIOD * (1 + error))
+    assert len(centres) == 100
+    assert len(measure.period_means(time, 0 * time, 0, 1.99e-6, PERIOD)[0]) == 99
 
 
 # EDGES
@@ -380,10 +389,11 @@ TONES = [0.5e6, 5e6, 7e6, 8e6, 9e6, 10e6, 11e6, 12e6, 14e6]
 DC_GAIN = 0.9
 
 
-def write_multitone(folder, lock=1.03, tail=0.3e-6, stimulus=None):
+def write_multitone(folder, lock=1.03, tail=0.3e-6, stimulus=None, clock=True):
     """A first-order 10 MHz response with a DC gain of 0.9, and a window that ends before the run does."""
     stop, span = 2.5e-6, 2e-6
     time = np.arange(0, stop + tail + STEP / 2, STEP)
+    phi1 = 1.8 * pulse(time, 0.5e-9, PERIOD, 8.8e-9)
     source = sum(0.05 * np.sin(2 * math.pi * tone * time + index) for index, tone in enumerate(TONES))
     gains = DC_GAIN * first_order(TONES, 10e6)
     output = sum(0.05 * gain * np.sin(2 * math.pi * tone * time + index) for index, (tone, gain) in enumerate(zip(TONES, gains)))
@@ -392,10 +402,15 @@ def write_multitone(folder, lock=1.03, tail=0.3e-6, stimulus=None):
     replica = lock * 0.12 + 20e-3 * ripple
     tones = 20e-6 * np.sin(2 * math.pi * 0.5e6 * time + 0.5) + 1e-3 * np.sin(2 * math.pi * 7e6 * time)
     vtune = 0.9 + SLOPE * time + 10e-3 * ripple + tones
-    write_waves(folder / "waves.txt", {"time": time, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2,
-                                       "v(inp)": 0.9 + source / 2, "v(inn)": 0.9 - source / 2, "v(xdut.vtune)": vtune,
-                                       "v(xdut.v0p)": 0.9 + replica / 2, "v(xdut.v0n)": 0.9 - replica / 2,
-                                       "v(xdut.v1)": 0 * time + 0.96, "v(xdut.v2)": 0 * time + 0.84})
+    columns = {"time": time, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2,
+               "v(inp)": 0.9 + source / 2, "v(inn)": 0.9 - source / 2, "v(xdut.vtune)": vtune,
+               "v(xdut.v0p)": 0.9 + replica / 2, "v(xdut.v0n)": 0.9 - replica / 2,
+               "v(xdut.v1)": 0 * time + 0.96, "v(xdut.v2)": 0 * time + 0.84}
+    if clock == "steps":
+        columns["v(phi1)"] = np.where(time < 1.5e-6, phi1, 1.8 * pulse(time, 1.5e-6 + 0.5e-9, 19e-9, 8.3e-9))
+    elif clock:
+        columns["v(phi1)"] = phi1
+    write_waves(folder / "waves.txt", columns)
     if stimulus is None:
         stimulus = f"tones {' '.join(f'{tone:g}' for tone in TONES)}\nspan {span:g}\nstop {stop:g}\n"
     (folder / "stimulus.txt").write_text(stimulus)
@@ -429,47 +444,78 @@ def test_multitone_fails_without_a_stimulus(tmp_path, capsys):
     assert run(["multitone", waves, "--stimulus", tmp_path / "absent.txt"], capsys)[0] == 1
 
 
+@pytest.mark.parametrize("clock", [False, "steps"])
+def test_multitone_needs_a_steady_clock(tmp_path, capsys, clock):
+    waves, stimulus = write_multitone(tmp_path, clock=clock)
+    assert run(["multitone", waves, "--stimulus", stimulus], capsys)[0] == 1
+
+
+def test_clock_period_of_a_slower_clock():
+    time = np.arange(0, 2e-6, STEP)
+    waves = {"v(phi1)": 1.8 * pulse(time, 0.5e-9, 25e-9, 11e-9)}
+    assert measure.clock_period(time, waves) == 25e-9
+
+
 # THD WAVEFORMS
 
-def write_thd(path, second=1e-3, third=1e-2):
+THD_STIMULUS = "tones 1e6\nspan 2e-6\nstop 3e-6\n"
+
+
+def write_thd(folder, second=1e-3, third=1e-2, stimulus=THD_STIMULUS):
     """Harmonics of the differential output, and a large second harmonic in the common mode that must cancel.
 
-    The first microsecond, outside the window, has ten times the third harmonic.
+    The first microsecond before the window, and the 0.3 us after it, have ten times the third harmonic.
+    The first half of the window has nine times the second, which then averages to five times.
     """
-    time = np.arange(0, 3e-6 + STEP / 2, STEP)
+    time = np.arange(0, 3.3e-6 + STEP / 2, STEP)
     omega = 2 * math.pi * 1e6
     source = 0.3 * np.sin(omega * time)
-    third = np.where(time < 1e-6, 10 * third, third)
+    second = np.where(time < 2e-6, 9 * second, second)
+    third = np.where((time < 1e-6) | (time > 3e-6), 10 * third, third)
     output = 0.3 * (np.sin(omega * time) + second * np.sin(2 * omega * time + 0.3) + third * np.sin(3 * omega * time + 1))
     common = 0.9 + 0.03 * np.sin(2 * omega * time)
     vtune = 0.9 + SLOPE * time + 10e-3 * np.sin(2 * math.pi * 50e6 * time)
-    return write_waves(path, {"time": time, "v(outp)": common + output / 2, "v(outn)": common - output / 2,
-                              "v(inp)": 0.9 + source / 2, "v(inn)": 0.9 - source / 2, "v(xdut.vtune)": vtune})
+    write_waves(folder / "waves.txt", {"time": time, "v(outp)": common + output / 2, "v(outn)": common - output / 2,
+                                       "v(inp)": 0.9 + source / 2, "v(inn)": 0.9 - source / 2, "v(xdut.vtune)": vtune,
+                                       "v(phi1)": 1.8 * pulse(time, 0.5e-9, PERIOD, 8.8e-9)})
+    (folder / "stimulus.txt").write_text(stimulus)
+    return folder / "waves.txt", folder / "stimulus.txt"
 
 
 def test_thd_from_a_file(tmp_path, capsys):
-    path = write_thd(tmp_path / "waves.txt")
-    code, figures = run(["thd", path, "--span", "2e-6"], capsys)
+    waves, stimulus = write_thd(tmp_path)
+    code, figures = run(["thd", waves, "--stimulus", stimulus], capsys)
     assert code == 0
     assert [name for name, _ in figures] == ["thd_dbc", "vtune_drift_mv"]
-    assert figures[0][1] == pytest.approx(20 * math.log10(math.hypot(1e-3, 1e-2)), abs=0.05)
+    assert figures[0][1] == pytest.approx(20 * math.log10(math.hypot(5e-3, 1e-2)), abs=0.05)
     assert figures[1][1] == pytest.approx(SLOPE * 1e-6 * 1e3, rel=0.02)
 
 
-def test_thd_fails_without_a_span(tmp_path, capsys):
-    assert run(["thd", write_thd(tmp_path / "waves.txt")], capsys)[0] == 1
+def test_thd_fails_without_a_stimulus(tmp_path, capsys):
+    waves, _ = write_thd(tmp_path)
+    assert run(["thd", waves], capsys)[0] == 1
+    assert run(["thd", waves, "--stimulus", tmp_path / "absent.txt"], capsys)[0] == 1
+
+
+@pytest.mark.parametrize("stimulus", ["tones 2e6\nspan 2e-6\nstop 3e-6\n", "tones 1e6 2e6\nspan 2e-6\nstop 3e-6\n",
+                                      "tones 1e6\nstop 3e-6\n", "tones 1e6\nspan 2e-6\nstop 4e-6\n",
+                                      "tones 1e6\nspan two\nstop 3e-6\n"])
+def test_thd_refuses_a_bad_stimulus(tmp_path, capsys, stimulus):
+    waves, path = write_thd(tmp_path, stimulus=stimulus)
+    assert run(["thd", waves, "--stimulus", path], capsys)[0] == 1
 
 
 # CMFB WAVEFORMS
 
-def write_cmfb(path, first, second):
+def write_cmfb(path, first, second, period=PERIOD):
     time = np.arange(0, 8e-6 + STEP / 2, STEP)
     step = 0.02 * np.clip((time - 6e-6) / 1e-9, 0, 1)
     light = second_order_step(time, 6e-6, 1.0, 1.02, first, natural=2 * math.pi * 50e6)
     heavy = second_order_step(time, 6e-6, 1.0, 1.02, second, natural=2 * math.pi * 20e6)
-    replica = second_order_step(time, 6e-6, 1.0, 1.02, 0.7) + 3e-3 * np.sin(2 * math.pi * time / 20e-9)
+    replica = second_order_step(time, 6e-6, 1.0, 1.02, 0.7) + 3e-3 * np.sin(2 * math.pi * time / period)
     return write_waves(path, {"time": time, "v(step)": step, "v(ap)": light + 0.1, "v(an)": light - 0.1,
-                              "v(bp)": heavy + 0.1, "v(bn)": heavy - 0.1, "v(v0p)": replica + 0.1, "v(v0n)": replica - 0.1})
+                              "v(bp)": heavy + 0.1, "v(bn)": heavy - 0.1, "v(v0p)": replica + 0.1, "v(v0n)": replica - 0.1,
+                              "v(phi1)": 1.8 * pulse(time, 0.5e-9, period, period / 2 - 1.2e-9)})
 
 
 @pytest.mark.parametrize("first, second", [(0.5, 0.3), (0.3, 0.5)])
@@ -481,27 +527,45 @@ def test_cmfb_prints_each_node_in_order_then_the_replica(tmp_path, capsys, first
         ("overshoot_pct", pytest.approx(peak_overshoot(0.7), abs=0.5))])
 
 
+def test_cmfb_averages_the_replica_over_the_clock_it_is_given(tmp_path, capsys):
+    path = write_cmfb(tmp_path / "waves.txt", 0.5, 0.3, period=25e-9)
+    code, figures = run(["cmfb", path, "--nodes", "a"], capsys)
+    assert code == 0
+    assert figures[-1] == ("overshoot_pct", pytest.approx(peak_overshoot(0.7), abs=0.5))
+
+
 def test_cmfb_fails_without_nodes(tmp_path, capsys):
     assert run(["cmfb", write_cmfb(tmp_path / "waves.txt", 0.5, 0.3)], capsys)[0] == 1
+
+
+def test_cmfb_fails_without_the_clock(tmp_path, capsys):
+    path = write_cmfb(tmp_path / "waves.txt", 0.5, 0.3)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    assert run(["cmfb", path, "--nodes", "a"], capsys)[0] == 1
 
 
 # BAD INPUTS
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert run(["thd", tmp_path / "absent.txt", "--span", "2e-6"], capsys)[0] == 1
+    _, stimulus = write_thd(tmp_path)
+    assert run(["thd", tmp_path / "absent.txt", "--stimulus", stimulus], capsys)[0] == 1
 
 
 def test_garbled_file_fails(tmp_path, capsys):
-    path = tmp_path / "waves.txt"
+    _, stimulus = write_thd(tmp_path)
+    path = tmp_path / "garbled.txt"
     path.write_text("time v(outp) v(outn)\n0 1 1\n1e-9 1 oops\n")
-    assert run(["thd", path, "--span", "1e-9"], capsys)[0] == 1
+    assert run(["thd", path, "--stimulus", stimulus], capsys)[0] == 1
 
 
 def test_missing_vector_fails(tmp_path, capsys):
-    time = np.linspace(0, 2e-6, 2001)
-    path = write_waves(tmp_path / "waves.txt", {"time": time, "v(outp)": np.sin(2 * math.pi * 1e6 * time)})
-    assert run(["thd", path, "--span", "2e-6"], capsys)[0] == 1
+    _, stimulus = write_thd(tmp_path)
+    time = np.linspace(0, 3e-6, 3001)
+    path = write_waves(tmp_path / "short.txt", {"time": time, "v(outp)": np.sin(2 * math.pi * 1e6 * time)})
+    assert run(["thd", path, "--stimulus", stimulus], capsys)[0] == 1
 
 
 def test_window_outside_the_run_fails(tmp_path, capsys):
-    assert run(["thd", write_thd(tmp_path / "waves.txt"), "--span", "4e-6"], capsys)[0] == 1
+    waves, stimulus = write_thd(tmp_path, stimulus="tones 1e6\nspan 4e-6\nstop 3e-6\n")
+    assert run(["thd", waves, "--stimulus", stimulus], capsys)[0] == 1
