@@ -1,13 +1,17 @@
 bq1r_ac: f0 and Q of the first biquad, replica alongside, at a held tuning voltage in both ranges
 .include ../build/xschem/rapgmc_bias.spice
 
-.param vhold=1.02
+* SUPPLY AND REFERENCE
+* A constant 20 uA in place of harness.sp. With its supply-following reference the operating point agreed
+* to ten digits, but f0 moved by 0.2 % at tt.
 vsup vdd 0 {vdd}
+bref vdd iref i = 20u
+rref vdd iref 10meg
+
+.param vhold=1.02
 venable enable 0 {vdd}
 vselect select 0 0
 brange range 0 v = v(vdd) * v(select)
-bref vdd iref i = 20u
-rref vdd iref 10meg
 
 * BIAS AND BLOCK
 xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
@@ -32,7 +36,6 @@ xnext vdd 0 vbn vbp vcm vtunec outp outn n3p n3n rapgmc_gm
 xterm vdd 0 vbn vbp vcm vtunec n3n n3p n3p n3n rapgmc_gm
 
 .control
-set num_threads=1
 save inp inn outp outn
 
 * 10 MHZ RANGE

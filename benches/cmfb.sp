@@ -2,14 +2,11 @@ cmfb: 20 mV step on the common-mode reference of the filter core in the 20 MHz r
 .include ../spice/rapgmc_core.spice
 .include ../spice/rapgmc_tuning.spice
 .include clock.sp
-.include slicer.sp
+.include harness.sp
 
 .param tstep=6u
-vsup vdd 0 {vdd}
 vrange range 0 {vdd}
 venable enable 0 pwl(0 0 0.1u 0 0.1002u {vdd})
-bref vdd iref i = 20u
-rref vdd iref 10meg
 
 * IP FROM ITS BLOCKS
 * as in the top level, except that the core's vcm pin is stepped; the bias, the common-mode reference
@@ -27,11 +24,9 @@ bdrvp inps 0 v = v(vcm)
 bdrvn inns 0 v = v(vcm)
 rdrvp inps inp 200
 rdrvn inns inn 200
-eslicer vdds 0 vdd 0 1
-xslicer vdds 0 outp outn slicer_load
+.include slicer.sp
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(step) v(xcore.n2p) v(xcore.n2n) v(xcore.xbq1r.n1p) v(xcore.xbq1r.n1n) v(v0p) v(v0n) v(vtune) v(phi1)

@@ -1,22 +1,25 @@
 core_ac: response of the filter core in both ranges, with the loop amplifier holding the replica at 1/Rs
 .include ../spice/rapgmc_core.spice
 .include ../spice/rapgmc_tuning.spice
-.include slicer.sp
 
+* SUPPLY AND REFERENCE
+* A constant 20 uA in place of harness.sp. With its supply-following reference the operating point agreed
+* to ten digits, but fc moved by 0.1 % and gd_variation_high_pct from 1.23 % to 1.08 % at tt.
 vsup vdd 0 dc {vdd} ac 0
+bref vdd iref i = 20u
+rref vdd iref 10meg
+
 venable enable 0 {vdd}
 vselect select 0 0
 brange range 0 v = v(vdd) * v(select)
-bref vdd iref i = 20u
-rref vdd iref 10meg
 
 xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 xcore vdd 0 vbn vbp vcm csw vtunec vtune v1 v2 inp inn outp outn v0p v0n rapgmc_core
 xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune vtunec rapgmc_tuning
 
 * HELD LOOP
-* with both phases low the switched capacitors are open, and the replica works into its cycle-mean
-* resistance Rs instead; at DC the loop amplifier then settles where the running loop does
+* Both phases are held low in place of clock.sp, so the switched capacitors are open and the replica works
+* into its cycle-mean resistance Rs instead. At DC the loop amplifier then settles where the running loop does.
 vphi1 phi1 0 0
 vphi2 phi2 0 0
 rsp v0p vcmr 2495
@@ -34,11 +37,9 @@ vacp drvpa drvp dc 0 ac 0.5
 vacn drvn drvna dc 0 ac 0.5
 rdrvp drvpa inp 200
 rdrvn drvna inn 200
-eslicer vdds 0 vdd 0 1
-xslicer vdds 0 outp outn slicer_load
+.include slicer.sp
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save all

@@ -1,26 +1,22 @@
 disabled: supply current, vcm and output levels with enable low and the clock running
-.include ../spice/rapgmc.spice
 .include clock.sp
 .include harness.sp
+.include top.sp
 
-.param incm=0
-vsup vdd 0 {vdd}
 venable enable 0 0
 vrange range 0 0
 vsig sig 0 0
 
 .control
-set num_threads=1
-save vsup#branch @bref[i] v(vdd) v(iref) v(vcm) v(outp) v(outn) v(xdut.vtune)
+save vsup#branch @bref[i] @rref[i] v(vcm) v(outp) v(outn) v(xdut.vtune)
 tran 0.5n 2u 0 1n
 
 * LAST MICROSECOND
-* the bench's own reference and its 10 MOhm run from vsup into iref, so they are taken off
+* the bench's own reference runs from vsup into iref, so its current is taken off
 meas tran idd_total avg vsup#branch from=1u to=2u
-meas tran reference_i avg @bref[i] from=1u to=2u
-let reference_drop = v(vdd) - v(iref)
-meas tran reference_v avg reference_drop from=1u to=2u
-let disabled_idd_ua = (-idd_total - reference_i - reference_v / 10meg) * 1e6
+let reference = @bref[i] + @rref[i]
+meas tran reference_i avg reference from=1u to=2u
+let disabled_idd_ua = (-idd_total - reference_i) * 1e6
 meas tran disabled_vcm avg v(vcm) from=1u to=2u
 meas tran disabled_outp avg v(outp) from=1u to=2u
 meas tran disabled_outn avg v(outn) from=1u to=2u

@@ -2,12 +2,10 @@ loop_ac: tuning-loop gain broken at the replica's triode gates, with this corner
 .include ../spice/rapgmc_core.spice
 .include ../spice/rapgmc_tline.spice
 .include clock.sp
+.include harness.sp
 
-vsup vdd 0 {vdd}
 venable enable 0 {vdd}
 vrange range 0 0
-bref vdd iref i = 20u
-rref vdd iref 10meg
 
 * IP FROM ITS BLOCKS
 * as in the top level, with the loop broken at the replica's gates (vtuner) and the clocked
@@ -62,7 +60,6 @@ cinject inject vtuner 1
 vinject inject 0 dc 0 ac 1
 
 .control
-set num_threads=1
 save v(mp) v(mn) v(vtune) v(vtuner) v(v0p) v(v0n) v(v1) v(v2)
 * the outputs settle with Rs and the block's 20 pF in about 50 ns; the mean is taken over 20 cycles
 op

@@ -2,14 +2,11 @@ mismatch: one sample of the loop, then its settled tuning voltage on the core fo
 .include ../spice/rapgmc_core.spice
 .include ../spice/rapgmc_tuning.spice
 .include clock.sp
-.include slicer.sp
+.include harness.sp
 
-vsup vdd 0 {vdd}
 vselect select 0 dc 0
 brange range 0 v = v(vdd) * v(select)
 venable enable 0 {vdd}
-bref vdd iref i = 20u
-rref vdd iref 10meg
 
 * IP FROM ITS BLOCKS
 * as in the top level, except that the core's tuning line is split off so that it can be forced
@@ -41,11 +38,9 @@ vac drvpa drvp dc 0 ac 0.5
 vacn drvn drvna dc 0 ac 0.5
 rdrvp drvpa inp 200
 rdrvn drvna inn 200
-eslicer vdds 0 vdd 0 1
-xslicer vdds 0 outp outn slicer_load
+.include slicer.sp
 
 .control
-set num_threads=1
 save v(vtune) v(outp) v(outn)
 tran 0.5n 2u 0 1n
 meas tran vtune_held find v(vtune) at=2n

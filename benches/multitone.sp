@@ -1,11 +1,10 @@
 * MULTITONE BENCH
 * shared by multitone_low and multitone_high, which set high_range and tone1 to tone9
-.include ../spice/rapgmc.spice
 .include clock.sp
 .include harness.sp
+.include top.sp
 
 .param span=2u stop=8.5u
-vsup vdd 0 {vdd}
 venable enable 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 vrange range 0 {vdd*high_range}
 
@@ -28,7 +27,6 @@ vt9 s8 0 sin(0 25m {tone9} 0 0 144)
 .csparam span={span} stop={stop}
 
 .control
-set num_threads=1
 echo tones $&tone1 $&tone2 $&tone3 $&tone4 $&tone5 $&tone6 $&tone7 $&tone8 $&tone9 > stimulus.txt
 echo span $&span >> stimulus.txt
 echo stop $&stop >> stimulus.txt

@@ -1,5 +1,5 @@
 multitone_high: 20 MHz range cutoff, passband gain and replica lock from a transient multitone, whole IP from enable
-.param incm=0 high_range=1
+.param high_range=1
 
 * TONES
 * a low tone in the passband, then a 2 MHz grid around 20 MHz

@@ -1,5 +1,5 @@
 multitone_low: 10 MHz range cutoff, passband gain and replica lock from a transient multitone, whole IP from enable
-.param incm=0 high_range=0
+.param high_range=0
 
 * TONES
 * a low tone in the passband, then a 1 MHz grid around 10 MHz

@@ -1,10 +1,9 @@
 thd: distortion of a 300 mVpp differential 1 MHz tone in the 10 MHz range, whole IP from enable
-.include ../spice/rapgmc.spice
 .include clock.sp
 .include harness.sp
+.include top.sp
 
-.param vdd=1.8 incm=0 tone=1meg span=2u stop=8.5u
-vsup vdd 0 {vdd}
+.param tone=1meg span=2u stop=8.5u
 venable enable 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 vrange range 0 0
 vtone sig 0 sin(0 150m {tone})
@@ -14,7 +13,6 @@ vtone sig 0 sin(0 150m {tone})
 .csparam tone={tone} span={span} stop={stop}
 
 .control
-set num_threads=1
 echo tones $&tone > stimulus.txt
 echo span $&span >> stimulus.txt
 echo stop $&stop >> stimulus.txt

@@ -1,12 +1,9 @@
 tuning_range: replica lock point, tuning range, chord error and output resistance at lock
-.include ../spice/rapgmc_bq1r.spice
+.include harness.sp
 
-* SUPPLY AND BIAS
-vsup vdd 0 {vdd}
+* BIAS
 venable enable 0 {vdd}
 vrange range 0 0
-bref vdd iref i = 20u
-rref vdd iref 10meg
 xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 
 * REPLICA INPUTS AT THE COMMON MODE OF V1 AND V2 +- VD/2, OUTPUTS HELD AT VCMR +- VOD/2
@@ -36,7 +33,6 @@ xcref cref 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=30.95
 vcref cref 0 dc 0 ac 1
 
 .control
-set num_threads=1
 save vtune vdd i(voutp) i(voutn) v1 v2 i(vcref)
 ac lin 1 1meg 1meg
 let target = 400u * (-imag(i(vcref)) / (2 * pi * 1e6)) / 1.99973e-12
