@@ -1,10 +1,7 @@
-rapgmc_bias operating point, mirror lines and enable
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/rapgmc_bias.spice
-.option num_threads=1
+bias_op: operating point, mirror lines and enable of rapgmc_bias
 
 * SUPPLIES
+* the loads have their own supply, so that Vdd carries the block's current alone
 Vdd vdd 0 {vdd}
 Vvss vss 0 0
 Vload vdd_load 0 {vdd}
@@ -12,6 +9,7 @@ Vtail tail 0 0.35
 Vsink sink 0 0.9
 
 * REFERENCE CURRENT
+* an ideal 20 uA with 1 MOhm, kept in place of harness.sp so that the figures stay comparable with earlier runs
 Iref vdd iref 20u
 Rref vdd iref 1meg
 

@@ -1,4 +1,6 @@
 * SUPPLY AND BIAS
+* The amplifier's own fixture stands in for harness.sp and rapgmc_bias. Its bias and reference string run
+* from vddb, so that vsup carries the amplifier's current alone.
 vsup vdd 0 {vdd}
 vbench vddb 0 {vdd}
 vgnd vss 0 0

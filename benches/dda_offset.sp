@@ -1,14 +1,8 @@
 dda_offset: input offset of the loop amplifier at mid range
-
-.include ../build/xschem/rapgmc_dda.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.option num_threads=1
 .include dda_fixture.sp
 
 * an offset run alone, for the mismatch samples
 .control
-set num_threads=1
 save vhold#branch v1 v2
 dc vdiff 0.02 0.22 0.0001
 let iout = vhold#branch * 1e6

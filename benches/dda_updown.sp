@@ -1,14 +1,8 @@
-rapgmc_dda up and down currents, Gm, offset and balance over the output range
-
-.include ../build/xschem/rapgmc_dda.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.option num_threads=1
-.csparam vsupply = {vdd}
+dda_updown: up and down currents, Gm, offset and balance of the loop amplifier over its output range
 .include dda_fixture.sp
+.csparam vsupply = {vdd}
 
 .control
-set num_threads=1
 save vtune v1 v2 vsup#branch vhold#branch @c.xdda.xc1.c1[i]
 let vtop = vsupply - 0.2
 set vtop = "$&vtop"

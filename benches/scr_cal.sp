@@ -1,20 +1,11 @@
-rapgmc_scr calibration of the switched-capacitor resistors
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/rapgmc_scr.spice
-.include ../build/xschem/rapgmc_bias.spice
-.option num_threads=1
+scr_cal: cycle-mean resistance and switch resistance of the switched-capacitor resistors (rapgmc_scr)
+.include clock.sp
 
 * SUPPLIES
+* the bias cell has its own supply, so that Vdd carries the switches' current alone
 Vdd vdd 0 {vdd}
 Vvss vss 0 0
 Vaux vdd_aux 0 {vdd}
-
-* TWO-PHASE CLOCK
-Vphi1 phi1_source 0 pulse(0 {vdd} 1n 200p 200p 8.8n 20n)
-Rphi1 phi1_source phi1 50
-Vphi2 phi2_source 0 pulse(0 {vdd} 11n 200p 200p 8.8n 20n)
-Rphi2 phi2_source phi2 50
 
 * COMMON-MODE RETURN
 Vreturn return_source 0 1
@@ -34,6 +25,7 @@ Xscr vdd vss phi1 phi2 vcmr v0p v0n vss rapgmc_scr
 * and the return. The sweep is centered on the vcm of the bias cell at the
 * same corner, because vcm follows the NMOS threshold from corner to corner.
 Xbias vdd_aux vss iref vdd_aux vss vbn vbp vcm vcmr_bias v1 v2 enb csw rapgmc_bias
+* an ideal 20 uA with 1 MOhm, kept in place of harness.sp so that the figures stay comparable with earlier runs
 Iref vdd_aux iref 20u
 Rref vdd_aux iref 1meg
 Ecenter center vss vcm vss 1
