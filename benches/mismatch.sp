@@ -9,11 +9,12 @@ brange range 0 v = v(vdd) * v(select)
 venable enable 0 {vdd}
 
 * IP FROM ITS BLOCKS
-* as in the top level, except that the core's tuning line is split off so that it can be forced
+* as in the top level, except that the core's tuning line vtunec is forced, and the far end of the
+* tuning block's own line (line_end) is left on the line's capacitance
 xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
-xcore vdd 0 vbn vbp vcm csw vcore vtune v1 v2 inp inn outp outn v0p v0n rapgmc_core
-xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune vtunec rapgmc_tuning
-vcore vcore 0 dc 0.9
+xcore vdd 0 vbn vbp vcm csw vtunec vtune v1 v2 inp inn outp outn v0p v0n rapgmc_core
+xtuning vdd 0 vbn vbp vcm vcmr enb phi1 phi2 v0p v0n v1 v2 vtune line_end rapgmc_tuning
+vtunec vtunec 0 dc 0.9
 
 * LOOP HELD FOR THE OPERATING POINT
 * At time zero both clock phases are low and the switched-capacitor resistors are open, so the
@@ -57,7 +58,7 @@ if vtune_drift_mv > 0.25
 end
 
 * CORE AT THE SETTLED TUNING VOLTAGE
-alter vcore dc = vtune_last
+alter vtunec dc = vtune_last
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
 print offset_mv

@@ -18,13 +18,14 @@ eoutn outn_hold vcmr vod 0 -0.5
 voutp v0p outp_hold 0
 voutn v0n outn_hold 0
 
-* vtune = x (vdd - 0.2), so one sweep of x covers every supply; the core cells share it
+* vtune = x (vdd - 0.2), so one sweep of x covers every supply; the core cells' vtunec follows it
 vx x 0 0.5
 btune vtune 0 v = v(x) * (v(vdd) - 0.2)
+vtunec vtunec vtune 0
 
 * the first biquad as drawn: its two replica cells on rinp/rinn, its core at rest on vcm
 bcore corein 0 v = v(vcm)
-xbq1r vdd 0 vbn vbp vcm csw vtune vtune rinp rinn corein corein coreoutp coreoutn v0p v0n rapgmc_bq1r
+xbq1r vdd 0 vbn vbp vcm csw vtunec vtune rinp rinn corein corein coreoutp coreoutn v0p v0n rapgmc_bq1r
 
 * REFERENCE CAPACITOR
 * the loop sets the replica to 1/Rs, and Rs follows the MIM corner; one Cs unit of rapgmc_scr at this
