@@ -1,12 +1,9 @@
 tuning_range: replica lock point, tuning range, chord error and output resistance at lock
-.include ../spice/rapgmc_bq1r.spice
+.include harness.sp
 
-* SUPPLY AND BIAS
-vsup vdd 0 {vdd}
+* BIAS
 venable enable 0 {vdd}
 vrange range 0 0
-bref vdd iref i = 20u
-rref vdd iref 10meg
 xbias vdd 0 iref enable range vbn vbp vcm vcmr v1 v2 enb csw rapgmc_bias
 
 * REPLICA INPUTS AT THE COMMON MODE OF V1 AND V2 +- VD/2, OUTPUTS HELD AT VCMR +- VOD/2
@@ -21,13 +18,14 @@ eoutn outn_hold vcmr vod 0 -0.5
 voutp v0p outp_hold 0
 voutn v0n outn_hold 0
 
-* vtune = x (vdd - 0.2), so one sweep of x covers every supply; the core cells share it
+* vtune = x (vdd - 0.2), so one sweep of x covers every supply; the core cells' vtunec follows it
 vx x 0 0.5
 btune vtune 0 v = v(x) * (v(vdd) - 0.2)
+vtunec vtunec vtune 0
 
 * the first biquad as drawn: its two replica cells on rinp/rinn, its core at rest on vcm
 bcore corein 0 v = v(vcm)
-xbq1r vdd 0 vbn vbp vcm csw vtune vtune rinp rinn corein corein coreoutp coreoutn v0p v0n rapgmc_bq1r
+xbq1r vdd 0 vbn vbp vcm csw vtunec vtune rinp rinn corein corein coreoutp coreoutn v0p v0n rapgmc_bq1r
 
 * REFERENCE CAPACITOR
 * the loop sets the replica to 1/Rs, and Rs follows the MIM corner; one Cs unit of rapgmc_scr at this
@@ -36,7 +34,6 @@ xcref cref 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=30.95
 vcref cref 0 dc 0 ac 1
 
 .control
-set num_threads=1
 save vtune vdd i(voutp) i(voutn) v1 v2 i(vcref)
 ac lin 1 1meg 1meg
 let target = 400u * (-imag(i(vcref)) / (2 * pi * 1e6)) / 1.99973e-12
