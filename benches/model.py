@@ -216,12 +216,12 @@ def lock_estimate(rows, rs, v12):
     raise ModelError("the replica's Gm never reaches 1/Rs over the sweep")
 
 
-def passive_deck(run, header, netlist, mim_sizes, switches, resistors):
+def passive_deck(run, header, netlist, mim_sizes, switches, resistors, vcm):
     """One AC run of each MIM size, each bank switch when off and each resistor, plus the slicer's
     input, at the corner."""
     lines = ["model_passives: MIM units, open bank switches, resistors and the slicer input at the corner",
              f".include {header}", f".include {netlist}", f".include {BENCHES / 'slicer.sp'}",
-             "vsup vdd 0 {vdd}", "vdrive drive 0 dc 0 ac 1", "vcm cm 0 1"]
+             "vsup vdd 0 {vdd}", "vdrive drive 0 dc 0 ac 1", f"vcm cm 0 {vcm:.6g}"]
     probes = []
     for index, (w, l) in enumerate(mim_sizes):
         lines.append(f"vmim{index} drive mim{index} 0")
@@ -236,9 +236,10 @@ def passive_deck(run, header, netlist, mim_sizes, switches, resistors):
         lines.append(f"vres{index} drive res{index} 0")
         lines.append(f"xres{index} res{index} 0 0 sky130_fd_pr__res_high_po W={w:g} L={l:g}")
         probes.append((f"resistor{index}", f"vres{index}"))
-    # slicer input pair held on the filter's output common mode, driven differentially
-    lines += ["eslicer slicer_vdd 0 vdd 0 1", "vsp sp cm dc 0 ac 0.5", "vsn cm sn dc 0 ac 0.5",
-              "xslicer slicer_vdd 0 sp sn slicer_load", ".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    # slicer.sp places the load on outp and outn, which are held on the filter's output common mode and
+    # driven differentially
+    lines += ["vsp outp cm dc 0 ac 0.5", "vsn cm outn dc 0 ac 0.5", ".control", "set num_threads=1",
+              "ac lin 1 1meg 1meg"]
     for name, probe in probes:
         if name.startswith("resistor"):
             lines.append(f"let {name} = 1 / real(i({probe}))")
@@ -362,8 +363,11 @@ def main():
         resistors.append((spice_number(found[0]["w"]), spice_number(found[0]["l"])))
     mim_sizes = sorted(set(mim_sizes) | {size for size, _ in shunt_units + hold_units + line_units})
 
+    # BLOCK RUNS
     started = time.time()
-    text = ngspice(passive_deck(run, header, netlist, mim_sizes, switch_lines, resistors), run, arguments.minutes)
+    cell = cell_table(ngspice(compose(BENCHES / "model_cell.sp", run, header, netlist), run, arguments.minutes))
+    text = ngspice(passive_deck(run, header, netlist, mim_sizes, switch_lines, resistors, cell[0]["vcm"]),
+                   run, arguments.minutes)
     values = {size: printed(text, f"mim{index}") for index, size in enumerate(mim_sizes)}
     switch_off = [printed(text, f"switch{index}") for index in range(len(switch_lines))]
     zero, line_r = (printed(text, f"resistor{index}") for index in range(2))
@@ -378,9 +382,6 @@ def main():
         node_high.append(side_capacitance(pieces, values, off, True))
     node_low[-1] += slicer
     node_high[-1] += slicer
-
-    # BLOCK RUNS
-    cell = cell_table(ngspice(compose(BENCHES / "model_cell.sp", run, header, netlist), run, arguments.minutes))
     scr = ngspice(compose(BENCHES / "model_scr.sp", run, header, netlist), run, arguments.minutes)
     rs = printed(scr, "rs_ohm")
     dda = ngspice(compose(BENCHES / "model_dda.sp", run, header, netlist), run, arguments.minutes)
