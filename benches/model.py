@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -277,41 +278,56 @@ def write_parameters(path, parameters, rows, comment):
     (path.parent / (path.name + ".about")).write_text(comment + "\n")
 
 
-def simulate_model(run, minutes):
-    """The testbench in Icarus Verilog and in Verilator; each must end with no failed check, and their
-    figures must agree."""
+def run_testbench(run, simulator, minutes):
+    """The testbench in one simulator, in a folder of its own; it must end with no failed check."""
     sources = [str(MODEL / "rapgmc_tb.sv"), str(MODEL / "rapgmc.sv")]
-    results = {}
-    timings = {}
-    for simulator in ("icarus", "verilator"):
-        start = time.time()
-        folder = run / simulator
-        folder.mkdir(exist_ok=True)
-        for name in ("parameters.txt", "parameters_offset.txt"):
-            shutil.copy(run / name, folder / name)
-        if simulator == "icarus":
-            steps = [["iverilog", "-g2012", "-o", "rapgmc_tb.vvp"] + sources, ["vvp", "-n", "rapgmc_tb.vvp"]]
-        else:
-            steps = [["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "rapgmc_tb",
-                      "-Mdir", "build", "-o", "rapgmc_tb"] + sources, ["./build/rapgmc_tb"]]
-        text = ""
-        for command in steps:
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
-            text += result.stdout + result.stderr
-            if result.returncode != 0:
-                (folder / "run.log").write_text(text)
-                raise ModelError(f"{simulator}: '{command[0]}' failed (exit {result.returncode}), see {folder}/run.log")
-        (folder / "run.log").write_text(text)
-        timings[simulator] = time.time() - start
-        if "failures = 0" not in text:
-            raise ModelError(f"{simulator}: the testbench did not report zero failures")
-        results[simulator] = {name: float(value) for name, value in
-                              re.findall(r"^(\w+) = (\S+)$", text, re.M)}
-    for name, value in results["icarus"].items():
-        other = results["verilator"].get(name)
+    start = time.time()
+    folder = run / simulator
+    folder.mkdir(exist_ok=True)
+    for name in ("parameters.txt", "parameters_offset.txt"):
+        shutil.copy(run / name, folder / name)
+    if simulator == "icarus":
+        steps = [["iverilog", "-g2012", "-o", "rapgmc_tb.vvp"] + sources, ["vvp", "-n", "rapgmc_tb.vvp"]]
+    else:
+        steps = [["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "rapgmc_tb",
+                  "-Mdir", "build", "-o", "rapgmc_tb"] + sources, ["./build/rapgmc_tb"]]
+    text = ""
+    for command in steps:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+        text += result.stdout + result.stderr
+        if result.returncode != 0:
+            (folder / "run.log").write_text(text)
+            raise ModelError(f"{simulator}: '{command[0]}' failed (exit {result.returncode}), see {folder}/run.log")
+    (folder / "run.log").write_text(text)
+    if "failures = 0" not in text:
+        raise ModelError(f"{simulator}: the testbench did not report zero failures")
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+    return figures, time.time() - start
+
+
+def compare_simulators(icarus, verilator):
+    for name, value in icarus.items():
+        other = verilator.get(name)
         if other is None or abs(other - value) > 1e-6 * max(1.0, abs(value)):
             raise ModelError(f"Icarus and Verilator disagree on {name}: {value} and {other}")
-    return results["verilator"], timings
+
+
+def run_reference(run, header, netlist, rs, minutes):
+    """The loop settles on its own clock, then the core runs at that vtune. The operating point starts
+    from hold switches of this corner's Rs, scaled by the 2440 ohm against 2495 ohm at which the
+    clocked loop lands at tt; where the held point lies further from the clocked lock (40 mV at
+    ss_hot), the deck stops unsettled after 2 us and is run again for 4 us."""
+    start = time.time()
+    notes = []
+    for settle in (2e-6, 4e-6):
+        deck = compose(BENCHES / "mismatch.sp", run, header, netlist, {"rhold": rs * 2440 / 2495, "settle": settle})
+        try:
+            return ngspice(deck, run, minutes), time.time() - start, notes
+        except ModelError:
+            if "the loop had not settled" not in deck.with_suffix(".log").read_text() or settle > 3e-6:
+                raise
+            notes.append(f"transistor loop not settled after {settle * 1e6:.0f} us, run again for 4 us")
+    raise ModelError("transistor reference not run")
 
 
 def error_pct(model, reference):
@@ -364,8 +380,17 @@ def main():
     mim_sizes = sorted(set(mim_sizes) | {size for size, _ in shunt_units + hold_units + line_units})
 
     # BLOCK RUNS
+    # the cell sweep and the switched-capacitor run go side by side, and the transistor reference starts
+    # as soon as Rs is known, each ngspice run on one thread
     started = time.time()
-    cell = cell_table(ngspice(compose(BENCHES / "model_cell.sp", run, header, netlist), run, arguments.minutes))
+    pool = ThreadPoolExecutor(max_workers=3)
+    cell_job = pool.submit(lambda: ngspice(compose(BENCHES / "model_cell.sp", run, header, netlist), run,
+                                           arguments.minutes))
+    scr_job = pool.submit(lambda: ngspice(compose(BENCHES / "model_scr.sp", run, header, netlist), run,
+                                          arguments.minutes))
+    rs = printed(scr_job.result(), "rs_ohm")
+    reference_job = pool.submit(run_reference, run, header, netlist, rs, arguments.minutes)
+    cell = cell_table(cell_job.result())
     text = ngspice(passive_deck(run, header, netlist, mim_sizes, switch_lines, resistors, cell[0]["vcm"]),
                    run, arguments.minutes)
     values = {size: printed(text, f"mim{index}") for index, size in enumerate(mim_sizes)}
@@ -382,8 +407,6 @@ def main():
         node_high.append(side_capacitance(pieces, values, off, True))
     node_low[-1] += slicer
     node_high[-1] += slicer
-    scr = ngspice(compose(BENCHES / "model_scr.sp", run, header, netlist), run, arguments.minutes)
-    rs = printed(scr, "rs_ohm")
     dda = ngspice(compose(BENCHES / "model_dda.sp", run, header, netlist), run, arguments.minutes)
     characterised = time.time() - started
 
@@ -415,24 +438,16 @@ def main():
         print(f"parameter {name} {parameters[name]:.6g}")
 
     # MODEL
-    figures, timings = simulate_model(run, arguments.minutes)
+    icarus_job = pool.submit(run_testbench, run, "icarus", arguments.minutes)
+    verilator_job = pool.submit(run_testbench, run, "verilator", arguments.minutes)
+    (icarus, icarus_time), (figures, verilator_time) = icarus_job.result(), verilator_job.result()
+    compare_simulators(icarus, figures)
 
     # TRANSISTOR REFERENCE
-    # The loop settles on its own clock, then the core runs at that vtune. Its operating point starts
-    # from hold switches of this corner's Rs, scaled by the 2440 ohm against 2495 ohm at which the clocked
-    # loop lands at tt; where the held point lies further from the clocked lock (40 mV at ss_hot), the
-    # deck stops unsettled after 2 us and is run again for 4 us.
-    started = time.time()
-    for settle in (2e-6, 4e-6):
-        deck = compose(BENCHES / "mismatch.sp", run, header, netlist, {"rhold": rs * 2440 / 2495, "settle": settle})
-        try:
-            reference = ngspice(deck, run, arguments.minutes)
-            break
-        except ModelError:
-            if "the loop had not settled" not in deck.with_suffix(".log").read_text() or settle > 3e-6:
-                raise
-            print(f"transistor loop not settled after {settle * 1e6:.0f} us, run again for 4 us")
-    referenced = time.time() - started
+    reference, referenced, notes = reference_job.result()
+    pool.shutdown()
+    for note in notes:
+        print(note)
     fc_low = printed(reference, "fc_low_mhz")
     fc_high = printed(reference, "fc_high_mhz")
     vtune_reference = printed(reference, "vtune_last")
@@ -440,8 +455,8 @@ def main():
     print(f"model vtune {figures['vtune_v']:.5f} V, transistor loop {vtune_reference:.5f} V")
     print(f"model cutoffs {figures['fc_low_mhz']:.4f} MHz and {figures['fc_high_mhz']:.4f} MHz, "
           f"transistors {fc_low:.4f} MHz and {fc_high:.4f} MHz")
-    print(f"run time: block runs {characterised:.0f} s, model {timings['icarus']:.0f} s in Icarus and "
-          f"{timings['verilator']:.0f} s in Verilator, transistor reference {referenced:.0f} s")
+    print(f"run time: block runs {characterised:.0f} s, model {icarus_time:.0f} s in Icarus and "
+          f"{verilator_time:.0f} s in Verilator, transistor reference {referenced:.0f} s")
     print(f"fc_low_error_pct = {error_pct(figures['fc_low_mhz'], fc_low):.4f}")
     print(f"fc_high_error_pct = {error_pct(figures['fc_high_mhz'], fc_high):.4f}")
     print(f"gd_variation_pct = {max(figures['gd_variation_low_pct'], figures['gd_variation_high_pct']):.4f}")

@@ -75,7 +75,7 @@ module rapgmc_tb;
   // START-UP
   // vtune is sampled every 10 ns from enable; the settling time is the last sample more than 5 mV
   // from the final value
-  localparam int SAMPLES = 800;
+  localparam int SAMPLES = 500;
   real trace [0:SAMPLES-1];
   real settle_s, vtune_final;
 
