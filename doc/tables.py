@@ -292,9 +292,9 @@ def printed(run, bench, corner, name):
     folder = run.folder / "spec" / bench / corner
     if not folder.is_dir():
         return None
-    logs = [folder / log for log in ("run.log", "post.log") if (folder / log).exists()]
+    logs = [folder / log for log in ("run.log", "post.log", "command.log") if (folder / log).exists()]
     if not logs:
-        raise TablesError(f"{folder}: no run.log")
+        raise TablesError(f"{folder}: no run.log or command.log")
     found = []
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():
@@ -587,6 +587,9 @@ def model_block(ip, rows, pending):
             raise TablesError(f"{folder}: the model bench printed no figure")
         lines = [Line(f"`{name}`", "model", name) for name in names]
         text += corner_table(ip, rows, lines, limits=False) + [""]
+        if any(name.endswith("_reference_mhz") for name in names):
+            text += ["The `_reference_mhz` figures are the transistors' own (the core at the vtune to which the "
+                     "transistor loop settles, extracted first biquad), which the model bench runs beside the model.", ""]
     text += ["| Row | Limit | tt | Worst corner | Bench | Source |", "|---|---|---|---|---|---|"]
     for row in model_rows:
         text.append("| " + " | ".join([f"{row.about} (`{row.name}`)", row.limit(), *row_cells(ip, row, pending)]) + " |")
