@@ -8,8 +8,8 @@ let vtop = vsupply - 0.2
 set vtop = "$&vtop"
 
 * BALANCE AT MID RANGE
-* A missing crossing reports 999 mV.
-dc vdiff 0.02 0.22 0.0001
+* The sweeps span 20 mV either side of v1 - v2, and a missing crossing reports 999 mV.
+dc vdiff 0.1 0.14 0.0001
 let iout = vhold#branch * 1e6
 let idd = -vsup#branch * 1e6
 let ref = v(v1) - v(v2)
@@ -27,7 +27,7 @@ set idd_ua = "$&idd_ua"
 
 * BALANCE AT THE ENDS OF THE RANGE
 alter vhold dc = 0.3
-dc vdiff 0.02 0.22 0.0001
+dc vdiff 0.1 0.14 0.0001
 let iout = vhold#branch * 1e6
 let vz_low = 1
 meas dc vz_low when iout=0
@@ -37,7 +37,7 @@ if vz_low = 1
 end
 set balance_low_mv = "$&balance_low_mv"
 alter vhold dc = $vtop
-dc vdiff 0.02 0.22 0.0001
+dc vdiff 0.1 0.14 0.0001
 let iout = vhold#branch * 1e6
 let vz_high = 1
 meas dc vz_high when iout=0
