@@ -418,6 +418,8 @@ def main():
         value for a, b, value in line_caps if "vtunec" in (a, b))
     shunt = (sum(values[size] * count for size, count in shunt_units) +
              sum(value for a, b, value in scr_caps if "v0p" in (a, b)) + 2 * nearest["cout"])
+    # the loop amplifier's ceiling is not characterised; it is taken 0.1 V below vdd, above the VDD - 0.2 V
+    # at which dda_balance_top holds balance, and no lock reaches it
     parameters = {"node_low_%d" % (k + 1): c for k, c in enumerate(node_low)}
     parameters.update({"node_high_%d" % (k + 1): c for k, c in enumerate(node_high)})
     parameters.update(v12=v12, rs=rs, shunt=shunt, amp_gm=printed(dda, "gm_dda_us") * 1e-6,
@@ -429,7 +431,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     write_parameters(run / "parameters.txt", parameters, cell,
                      f"written by benches/model.py at {corner} from the block runs in this folder")
-    # a known offset in each cell, alternately 1 mV and -1 mV and 0, for the offset check
+    # a known offset in each cell, 0, 1 mV and -1 mV in turn, for the offset check
     test = dict(parameters)
     test.update({"cell_offset_%d" % k: cell_offset + 1e-3 * ((k % 3) - 1) for k in range(1, 11)})
     write_parameters(run / "parameters_offset.txt", test, cell,

@@ -20,7 +20,7 @@ The bias block trims `vbp` from a copy of one side of a cell at balance, CMFB in
 The table is written by `make tables` from the sign-off runs of the IP and of the drawn block. Each limit above the line is the specification's, and each below it is the design's own. Source says whether a figure comes from the extracted layout (`rapgmc_bq1r` extracted, the other blocks from their schematics, as in every whole-IP bench), the schematic of one block alone, the model, or the drawn layout. `signoff/pending` lists what is not met or not built.
 
 <!-- tables.py: results -->
-Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa) and `signoff run signoff/rapgmc_bq1r.toml` (verdict PASS, report.json sha256 08feb7ee4021).
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779) and `signoff run signoff/rapgmc_bq1r.toml` (verdict PASS, report.json sha256 18c8ec926c82).
 
 | Row | Limit | tt | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -34,21 +34,21 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 | Differential output offset sigma, untrimmed (`offset_sigma`) | 8 mV or less | 4.17 mV (sigma of 30 samples) | tt only | `mismatch` | extracted |
 | Time from enable until the tuning voltage stays within 5 mV of its final value (`startup_settle`) | 5 us or less | 2.36, 3.46 us | 4.84 us at ss_hot | `startup` | extracted |
 | Replica loop error at the end of start-up, also from a hold capacitor that starts at 0 V with the triode devices off (`startup_lock`) | 2 % or less | 0.038, 0.035 % | 0.081 % at ss_cold | `startup` | extracted |
-| Tuning voltage overshoot after a step of the clock frequency (`loop_step`) | 15 % or less | 0.22 % | 7.19 % at ff_cold | `startup` | extracted |
-| Output common-mode overshoot of a transconductor for a step of its reference, at its lightest and heaviest loads (`cmfb_step`) | 15 % or less | 2.76, 7.50, 0.24 % | 8.10 % at ff_cold | `cmfb` | extracted |
-| Model cutoff against transistors at the same corner, low range (`model_fc_low`) | 3 % or less | not measured | the model bench is not built yet | `model` | model |
-| Model cutoff against transistors at the same corner, high range (`model_fc_high`) | 3 % or less | not measured | the model bench is not built yet | `model` | model |
-| Passband group-delay variation up to the cutoff, from the model (`group_delay_variation`) | 5 % or less, stretch | not measured | there is no [[bench]] named model yet | `model` | model |
+| Tuning voltage overshoot after a step of the clock frequency (`loop_step`) | 15 % or less | 0.21 % | 7.18 % at ff_cold | `startup` | extracted |
+| Output common-mode overshoot of a transconductor for a step of its reference, at its lightest and heaviest loads (`cmfb_step`) | 15 % or less | 2.76, 7.50, 0.24 % | 8.11 % at ff_cold | `cmfb` | extracted |
+| Model cutoff against transistors at the same corner, low range (`model_fc_low`) | 3 % or less | 0.86 % | 1.89 % at ss_hot | `model` | model |
+| Model cutoff against transistors at the same corner, high range (`model_fc_high`) | 3 % or less | 0.014 % | 1.36 % at ss_hot | `model` | model |
+| Passband group-delay variation up to the cutoff, from the model (`group_delay_variation`) | 5 % or less, stretch | 1.94 % | 3.90 % at ss_hot | `model` | model |
 | THD for a 300 mVpp differential 1 MHz tone, low range (`thd_stretch`) | -40 dBc or less, stretch | -50.7 dBc | -42.7 dBc at ff_cold | `thd` | extracted |
 | Area of the drawn first biquad with the replica transconductor (`drawn_area`) | none, stretch | 56,163 um2 | no corner | `rapgmc_bq1r` | drawn layout |
 | **The design's own limits** | | | | | |
-| Phase margin of the tuning loop, broken at the replica's triode gates (`loop_margin`) | 60 deg or more | 78.2 deg | 63.9 deg at ff_cold | `loop_ac` | extracted |
-| Cycle-mean switched-capacitor resistance against 2.5 kOhm, after calibration of Cs (`scr_calibration`) | -0.5 to 0.5 % at tt | -0.22 % | tt only | `scr_cal` | schematic |
-| Largest transmission-gate resistance over vcm +-150 mV, so that Ron Cs stays under 1 ns (`scr_switch`) | 125 ohm or less | 49.4 ohm | 108 ohm at ss_cold | `scr_cal` | schematic |
 | Replica Gm over its target at vtune = VDD - 0.2 V, the top of the range over which the loop amplifier holds balance (`tuning_ceiling`) | 1.15 or more | 2.01 | 1.24 at ss_hot | `tuning_range` | extracted |
 | Lock point above the replica's turn-on (10 % of target Gm) (`tuning_floor`) | 0.15 V or more | 0.34 V | 0.23 V at ff_cold | `tuning_range` | extracted |
 | Small-signal Gm over the chord Gm at v1 - v2, less one (`chord_error`) | -1.5 to 1.5 % | 0.27 % | 1.10 % at ss_cold | `tuning_range` | extracted |
 | Gm times output resistance of one cell at lock (`gm_output_resistance`) | 50 or more | 86.7 | 59.8 at ss_hot | `tuning_range` | extracted |
+| Phase margin of the tuning loop, broken at the replica's triode gates (`loop_margin`) | 60 deg or more | 78.2 deg | 63.9 deg at ff_cold | `loop_ac` | extracted |
+| Cycle-mean switched-capacitor resistance against 2.5 kOhm, after calibration of Cs (`scr_calibration`) | -0.5 to 0.5 % at tt | -0.22 % | tt only | `scr_cal` | schematic |
+| Largest transmission-gate resistance over vcm +-150 mV, so that Ron Cs stays under 1 ns (`scr_switch`) | 125 ohm or less | 49.4 ohm | 108 ohm at ss_cold | `scr_cal` | schematic |
 | Input offset sigma of one transconductor at the typical lock point (`gm_offset_sigma`) | 2.5 mV or less | 1.92 mV (sigma of 40 samples) | tt only | `gm_offset` | schematic |
 | Loop amplifier: larger over smaller of the up and down currents for a 120 mV error either way (`dda_symmetry`) | 1.2 or less | 1.02 | 1.05 at ss_cold | `dda_updown` | schematic |
 | Loop amplifier's balance point at an output of VDD - 0.2 V against mid range (`dda_balance_top`) | -0.5 to 0.5 mV | -0.020 mV | -0.048 mV at ss_hot | `dda_updown` | schematic |
@@ -56,7 +56,7 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 | Largest distance of a core node's common mode from vcm, loop running (`node_common_mode`) | 2 mV or less | 0.13 mV | 0.51 mV at ss_hot | `startup` | extracted |
 | Movement of vtune over the last microsecond of the multitone window (`window_drift`) | 0.5 mV or less | 0.032 mV | 0.071 mV at ss_hot | `multitone_low` | extracted |
 | Movement of vtune over the last microsecond of the multitone window, 20 MHz range (`window_drift_high`) | 0.5 mV or less | 0.030 mV | 0.036 mV at ss_hot | `multitone_high` | extracted |
-| Movement of vtune over the last microsecond of the distortion window (`window_drift_thd`) | 0.5 mV or less | 0.0015 mV | 0.020 mV at ss_hot | `thd` | extracted |
+| Movement of vtune over the last microsecond of the distortion window (`window_drift_thd`) | 0.5 mV or less | 0.0015 mV | 0.052 mV at ss_hot | `thd` | extracted |
 | Movement of vtune over the last microsecond of start-up, from enable and after a supply ramp (`startup_drift`) | 0.5 mV or less | 0.00013, 0.000072 mV | 0.25 mV at ss_hot | `startup` | extracted |
 | Replica loop error over the multitone window, as in startup_lock (`window_lock`) | 2 % or less | 0.044 % | 0.061 % at ss_cold | `multitone_low` | extracted |
 | Replica loop error over the multitone window, 20 MHz range (`window_lock_high`) | 2 % or less | 0.039 % | 0.063 % at ss_cold | `multitone_high` | extracted |
@@ -69,6 +69,7 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 | Largest gain from vdd to the output common mode, 100 kHz to 100 MHz, 20 MHz range (`supply_common_mode_high`) | -6 dB or less | -8.42 dB | -7.93 dB at ss_hot | `core_ac` | extracted |
 | Supply current with enable low and the clock running, less the bench's own reference into iref (`disabled_current`) | 5 uA or less at tt | 2.33 uA | tt only | `disabled` | extracted |
 | Largest distance of a core node's common mode from the replica's input common mode, last microsecond before the clock step (`replica_common_mode`) | 2 mV or less | 0.12 mV | 0.51 mV at ss_hot | `startup` | extracted |
+| Cutoff of the model in the 10 MHz range, from its own lock on the block parameters (`model_cutoff_low`) | 9.2 to 10.8 MHz at tt | 10.1 MHz | tt only | `model` | model |
 | **The drawn block alone, `signoff/rapgmc_bq1r.toml`** | | | | | |
 | First biquad f0 at a held tuning voltage, 10 MHz range; the Bessel prototype gives 15.59 MHz at the lock (`bq1r_f0_low`) | 8 to 32 MHz | 17.0 MHz | 11.3 MHz at ss_hot | `bq1r_ac` | extracted |
 | First biquad Q at a held tuning voltage, 10 MHz range; the prototype gives 0.564 (`bq1r_q_low`) | 0.45 to 0.7 | 0.55 | 0.52 at ss_hot | `bq1r_ac` | extracted |
@@ -78,7 +79,7 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 `core_delay_high` is missed: 3.41 % at ss_cold against 2 % (3.36 % at ss_hot, 2.01 % at ff_cold, 1.23 % at tt; extracted first biquad); the gate resistors cancel the phase lead of Gm at typical only, because they and the source-node capacitance follow different corners.
 <!-- end -->
 
-The crossings of supply, temperature and passives that the specification's ranges allow are recorded in `doc/runs/crossing_*.txt` by `make crossings`, and the noise estimate in `doc/runs/noise.txt` by `make noise`. The other records in `doc/runs/` come from `make review` on an earlier cut of the schematic, before the drawn block and the present vbp trim, and are kept as the runs that the review table cites.
+The crossings of supply, temperature and passives that the specification's ranges allow are recorded in `doc/runs/crossing_*.txt` by `make crossings`, the noise estimate in `doc/runs/noise.txt` by `make noise`, and the model's long records in `doc/runs/model_records.txt` by `make model-records`. The other records in `doc/runs/` come from `make review` on an earlier cut of the schematic, before the drawn block and the present vbp trim, and are kept as the runs that the review table cites.
 
 ## Drawn block
 

@@ -37,7 +37,7 @@ A value that misses its limit is marked, and `signoff/pending` gives the reason.
 The cutoff is the -3 dB point against the 0.5 MHz tone of a transient multitone, with the whole IP running from enable and its loop settled. `core_ac` is an AC run of the core with the loop amplifier holding the replica at the corner's own Rs, and gives the group delay, the stopband and the gain from the supply to the output common mode. The distortion is measured in the 10 MHz range only.
 
 <!-- tables.py: ranges -->
-Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Written by `make tables` from doc/runs/noise.txt, which was written by make nois
 The loop holds the replica at 1/Rs. `scr_cal` gives Rs as the cycle mean of v0 over a DC current with the 50 MHz clock, and Rs follows the MIM corner, so the replica's lock follows it too. `loop_ac` takes each corner's own Rs from a clocked switched-capacitor block in the same deck and stands the loop's switched-capacitor resistors as that mean resistance behind a 10 ns delay.
 
 <!-- tables.py: loop -->
-Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 After `enable` rises, the bias lines charge, the loop amplifier slews the tuning voltage up from vss at its full current and then settles. The tuning voltage never rests with the triode devices off, because the disabled state pulls the hold node to vss and the replica's Gm is then zero, so the loop amplifier sees its largest error and climbs. `startup` runs both start states, from enable and from the start of a 0.5 us supply ramp with enable high, and then steps the clock. `cmfb` steps the core's `vcm` pin by 20 mV in the 20 MHz range.
 
 <!-- tables.py: startup -->
-Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -115,10 +115,10 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 | Time with the replica under 10 % of its Gm, from the start of a supply ramp (us) | 0.64 | 3.12 | 0.68 | 2.58 | none | `startup` | extracted |
 | Replica loop error at the end of start-up, from enable (%) | 0.038 | 0.080 | 0.0018 | 0.0039 | 2 % or less | `startup` | extracted |
 | Replica loop error at the end of start-up, after a supply ramp (%) | 0.035 | 0.081 | 0.0074 | 0.00093 | 2 % or less | `startup` | extracted |
-| vtune overshoot after a clock step from 50 MHz to 52.6 MHz (%) | 0.22 | 0.37 | 0.27 | 7.19 | 15 % or less | `startup` | extracted |
+| vtune overshoot after a clock step from 50 MHz to 52.6 MHz (%) | 0.21 | 0.37 | 0.27 | 7.18 | 15 % or less | `startup` | extracted |
 | Largest distance of a core node's common mode from vcm (mV) | 0.13 | 0.057 | 0.51 | 0.043 | 2 mV or less | `startup` | extracted |
 | CMFB overshoot for a 20 mV step of vcm, C2 node of bq1 (%) | 2.76 | 2.27 | 1.66 | 4.65 | 15 % or less | `cmfb` | extracted |
-| CMFB overshoot for a 20 mV step of vcm, C1 node of bq1 (%) | 7.50 | 5.40 | 6.65 | 8.10 | 15 % or less | `cmfb` | extracted |
+| CMFB overshoot for a 20 mV step of vcm, C1 node of bq1 (%) | 7.50 | 5.40 | 6.65 | 8.11 | 15 % or less | `cmfb` | extracted |
 | CMFB overshoot for a 20 mV step of vcm, replica (%) | 0.24 | 0.35 | 0.42 | 0.15 | 15 % or less | `cmfb` | extracted |
 <!-- end -->
 
@@ -131,7 +131,7 @@ The plot is made by `doc/plots/plot.py` from the `startup` waveforms of a sign-o
 The supply current is stated at tt. The other corners are given for reference.
 
 <!-- tables.py: supply -->
-Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 With `enable` low every bias line is off, the clock is gated off inside the switched-capacitor resistors, the hold node sits at vss, and `vcm` and the outputs are not driven. `disabled` is a 2 us transient of the whole IP with `enable` low and the clock running, averaged over its last microsecond, and the sign-off run holds it at tt only. The supply current leaves out the reference current that the testbench sinks into `iref`, which the IP keeps biased.
 
 <!-- tables.py: disabled -->
-Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779).
 
 | Figure | tt | Limit | Bench | Source |
 |---|---|---|---|---|
@@ -161,7 +161,7 @@ The outputs drift up towards vdd through the switched-off loads, and `vcm` falls
 Mismatch runs take fixed-seed samples at tt, and no figure is trimmed. Each `mismatch` sample holds the loop for its operating point, runs it with the clock until vtune settles, then applies that vtune to an AC run and an operating point of the core. The single-cell and loop-amplifier runs are of those blocks alone.
 
 <!-- tables.py: matching -->
-Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779).
 
 | Figure | Result | Limit | Bench | Source |
 |---|---|---|---|---|
@@ -177,13 +177,28 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 The real-number model (`model/rapgmc.sv`, described in the README) takes its parameters from block runs at each corner and finds its own lock. Its cutoffs are compared with the core's at the vtune to which the transistor loop settles at the same corner. The group-delay variation and the long records below come from the model alone.
 
 <!-- tables.py: model -->
-Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).
+Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Bench | Source |
+|---|---|---|---|---|---|---|
+| `fc_low_error_pct` | 0.86 | 0.54 | 1.89 | 0.51 | `model` | model |
+| `fc_high_error_pct` | 0.014 | 0.50 | 1.36 | 0.66 | `model` | model |
+| `gd_variation_pct` | 1.94 | 3.32 | 3.90 | 0.99 | `model` | model |
+| `fc_low_model_mhz` | 10.1 | 10.2 | 10.2 | 9.88 | `model` | model |
+| `fc_high_model_mhz` | 20.0 | 21.2 | 21.2 | 18.5 | `model` | model |
+| `fc_low_reference_mhz` | 10.0 | 10.2 | 10.0 | 9.83 | `model` | model |
+| `fc_high_reference_mhz` | 20.0 | 21.3 | 20.9 | 18.6 | `model` | model |
+| `settle_us` | 1.36 | 1.15 | 2.79 | 0.69 | `model` | model |
+| `vtune_error_mv` | 0.78 | 0.71 | 2.77 | 0.92 | `model` | model |
+
+The `_reference_mhz` figures are the transistors' own (the core at the vtune to which the transistor loop settles, extracted first biquad), which the model bench runs beside the model.
 
 | Row | Limit | tt | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| Model cutoff against transistors at the same corner, low range (`model_fc_low`) | 3 % or less | not measured | the model bench is not built yet | `model` | model |
-| Model cutoff against transistors at the same corner, high range (`model_fc_high`) | 3 % or less | not measured | the model bench is not built yet | `model` | model |
-| Passband group-delay variation up to the cutoff, from the model (`group_delay_variation`) | 5 % or less, stretch | not measured | there is no [[bench]] named model yet | `model` | model |
+| Model cutoff against transistors at the same corner, low range (`model_fc_low`) | 3 % or less | 0.86 % | 1.89 % at ss_hot | `model` | model |
+| Model cutoff against transistors at the same corner, high range (`model_fc_high`) | 3 % or less | 0.014 % | 1.36 % at ss_hot | `model` | model |
+| Passband group-delay variation up to the cutoff, from the model (`group_delay_variation`) | 5 % or less, stretch | 1.94 % | 3.90 % at ss_hot | `model` | model |
+| Cutoff of the model in the 10 MHz range, from its own lock on the block parameters (`model_cutoff_low`) | 9.2 to 10.8 MHz at tt | 10.1 MHz | tt only | `model` | model |
 <!-- end -->
 
 ## Drawn block and area
@@ -191,7 +206,7 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 Only `rapgmc_bq1r`, the first biquad with the replica, is drawn. The area is its bounding box, and each of its six transconductors is the drawn `rapgmc_gm`. The other blocks are not drawn. `bq1r_ac` holds the drawn biquad alone at a held tuning voltage, so f0 follows each corner's Gm and capacitance.
 
 <!-- tables.py: area -->
-Written by `make tables` from `signoff run signoff/rapgmc_bq1r.toml` (verdict PASS, report.json sha256 08feb7ee4021), and the stretch row `drawn_area` of `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 2ef2399d1afa).
+Written by `make tables` from `signoff run signoff/rapgmc_bq1r.toml` (verdict PASS, report.json sha256 18c8ec926c82), and the stretch row `drawn_area` of `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779).
 
 | Cell | Area (um2) | DRC | LVS |
 |---|---|---|---|
