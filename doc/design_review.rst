@@ -316,6 +316,12 @@ column are from the first cut; the fix column says what the design does now and 
        reads 16.98 MHz at ff 85 C 1.62 V, 17.44 MHz at ss -40 C 1.62 V with low passives and 22.27 MHz at
        ff -40 C 1.98 V with high passives (10 MHz range 9.25 MHz to 10.45 MHz). The 5 % aim is missed and listed.
      - ``make crossings`` (``doc/runs/crossing_*.txt``).
+   * - FR15
+     - With fast transistors at 85 C the 20 MHz cutoff falls below 18 MHz at both supply ends, unstated in the
+       datasheet.
+     - high
+     - Listed, not mended. ff_hot is a sign-off corner, and the datasheet states the miss.
+     - ``multitone_high`` at ff_hot.
 
 Drawn core
 ----------

@@ -17,7 +17,7 @@ The bias block trims `vbp` from a copy of one side of a cell at balance, CMFB in
 
 ## Results
 
-The table is written by `make tables` from the sign-off runs of the IP and of the drawn block. Each limit above the line is the specification's, and each below it is the design's own. Source says whether a figure comes from the extracted layout (`rapgmc_bq1r` extracted, the other blocks from their schematics, as in every whole-IP bench), the schematic of one block alone, the model, or the drawn layout. `signoff/pending` lists what is not met or not built.
+The table is written by `make tables` from the sign-off runs of the IP and of the drawn block. Each limit above the line is the specification's, and each below it is the design's own. Source says whether a figure comes from the extracted layout (`rapgmc_bq1r` extracted, the other blocks from their schematics, as in every whole-IP bench), the schematic of one block alone, the model, or the drawn layout. `signoff/pending` lists what is not met or not built, among it the 20 MHz cutoff with fast transistors at 85 C, which falls below 18 MHz at both ends of the supply range.
 
 <!-- tables.py: results -->
 Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, report.json sha256 682c66ae4779) and `signoff run signoff/rapgmc_bq1r.toml` (verdict PASS, report.json sha256 18c8ec926c82).

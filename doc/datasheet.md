@@ -1,6 +1,6 @@
 # rapgmc datasheet
 
-rapgmc is a fifth-order differential Gm-C Bessel low-pass filter for SKY130 with cutoffs of 10 MHz and 20 MHz. An on-chip switched-capacitor master loop holds the cutoff over process, supply and temperature, so the filter needs only a reference current and a 50 MHz two-phase clock.
+rapgmc is a fifth-order differential Gm-C Bessel low-pass filter for SKY130 with cutoffs of 10 MHz and 20 MHz. An on-chip switched-capacitor master loop holds the cutoff over process, supply and temperature, except in the 20 MHz range with fast transistors at 85 C, where it falls below 18 MHz. The filter needs only a reference current and a 50 MHz two-phase clock.
 
 The tables below are written by `make tables` (`doc/tables.py`) from the last `signoff run signoff/rapgmc.toml` and `signoff run signoff/rapgmc_bq1r.toml`, and each block names its run. The Source column says where a figure comes from:
 
@@ -30,7 +30,7 @@ A value that misses its limit is marked, and `signoff/pending` gives the reason.
 |---|---|
 | Supply | 1.62 V to 1.98 V |
 | Temperature | -40 C to 85 C |
-| Corners simulated | tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low passives) |
+| Corners simulated | tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low passives), ff_hot (1.62 V, 85 C, low passives) |
 
 ## Response in both ranges
 
@@ -58,9 +58,11 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 | Largest gain from vdd to the output common mode, 20 MHz range (dB) | -8.42 | -8.30 | -7.93 | -9.05 | -6 dB or less | `core_ac` | extracted |
 <!-- end -->
 
+With fast transistors at 85 C the 20 MHz cutoff misses 18 MHz at both ends of the supply range. It reads 16.99 MHz at ff_hot (1.62 V) in the table above, and it fails at 1.98 V too. The 10 MHz cutoff holds there, and `signoff/pending` lists the miss.
+
 In the 20 MHz range the group delay varies more than the design aim away from typical, because the cells' gate resistors cancel the phase lead of Gm at typical only.
 
-![Tone gains of the multitone in both ranges at the four corners](plots/response.png)
+![Tone gains of the multitone in both ranges at the five corners](plots/response.png)
 
 The plot is made by `doc/plots/plot.py` from the `multitone_low` and `multitone_high` waveforms of a sign-off run.
 
@@ -122,7 +124,7 @@ Written by `make tables` from `signoff run signoff/rapgmc.toml` (verdict OPEN, r
 | CMFB overshoot for a 20 mV step of vcm, replica (%) | 0.24 | 0.35 | 0.42 | 0.15 | 15 % or less | `cmfb` | extracted |
 <!-- end -->
 
-![vtune from enable at the four corners](plots/startup.png)
+![vtune from enable at the five corners](plots/startup.png)
 
 The plot is made by `doc/plots/plot.py` from the `startup` waveforms of a sign-off run.
 

@@ -51,7 +51,8 @@ Failures met while building rapgmc, with their cause and fix. Figures are from s
 - **Replica and core at different common modes.** Two cells sharing a node settle +1.6 mV from vcm at ss_cold, -1.1 mV at ss_hot and +2.6 mV at ff_cold (one-node run), while the replica's inputs sit on vcm exactly, and at 0.4 % to 0.8 % of Gm per mV that moves the core 1 % to 2 % from the replica. We hung the v1/v2 string on the shorted outputs of one more transconductor with its inputs on vcm, which settles where the core nodes settle. Two things went wrong. The string's source (pref line) and sink (vbn line) gave 2.29 uA and 1.70 uA, which put the string's midpoint 8.5 mV above the reference cell and read 11.8 mV in `startup` at tt; a sink mirrored from a twin of the source brought that to 0.26 mV. The reference cell's own random common-mode error, though, is 3.4 mV sigma (20 seeds, one cell with its outputs shorted, tt), because load and tail mismatch over the CMFB's 0.16 uA/mV give 2.6 mV and the W=4 L=1 sense pairs the rest, and it enters the replica's Gm as one draw. Six mismatch samples read 2.8 % and 3.0 % cutoff sigma against 2 %. The reference cell and its string are removed, the replica's inputs sit on vcm again, and the systematic difference stays, held by the `replica_common_mode` row at 2 mV. Removing it at its cause needs a larger CMFB gain in every cell, which lowers the random and the systematic error together. (The systematic part was later removed at its cause with the vbp trim from a cell at balance, below.)
 - **Tuning ceiling.** With the triode devices at W=6 the replica reached 1.08 times its target at ss_hot with vtune at VDD - 0.2 V. They are W=7 (1.24 in a one-cell sweep against the corner's own target), which raises S at ff_cold from 4.6 to 5.4 per V.
 - **Wire loads inside the drawn cell.** The transconductor leaf carried 3 fF and 1 fF ideal capacitors on internal nodes, which LVS would refuse once the cell is drawn. They are gone: they were a few fF against hundreds of fF of device capacitance on the same nodes. The estimates of the lines that cross the filter now sit at the SPICE levels (`rapgmc_core`, `rapgmc_tuning`), and the drawn block's own nodes get their wiring from the extraction.
-- **Phase lead at ff, 85 C, 1.62 V.** The gate resistors take a nearly fixed 1.3 to 2.0 degrees off the lead of Gm at 20 MHz, but without them the lead runs from 1.4 degrees (ss_cold) to 6.9 degrees (ff, 85 C, 1.62 V) in two-port runs of one cell at each corner's lock, so the 20 MHz cutoff falls to 16.8 MHz and the 10 MHz one to 9.2 MHz there (`core_ac`, extracted block). Shorter triode devices (L=1 or L=1.5 at the same W/L) did not move it. Tails of half the area at the same W/L (W=30 L=2) brought it to 2.1 degrees, which points at the tails sitting near triode at that crossing, where their gate capacitance lands on the source nodes. That change also needs the vbn mirror at L=2 and costs tail matching, so it is not made yet, and the crossing stays listed.
+- **Phase lead at ff, 85 C, 1.62 V.** The gate resistors take a nearly fixed 1.3 to 2.0 degrees off the lead of Gm at 20 MHz, but without them the lead runs from 1.4 degrees (ss_cold) to 6.9 degrees (ff, 85 C, 1.62 V) in two-port runs of one cell at each corner's lock, so the 20 MHz cutoff falls to 16.8 MHz and the 10 MHz one to 9.2 MHz there (`core_ac`, extracted block). Shorter triode devices (L=1 or L=1.5 at the same W/L) did not move it. Tails of half the area at the same W/L (W=30 L=2) brought it to 2.1 degrees, which points at the tails sitting near triode at that crossing, where their gate capacitance lands on the source nodes. That change also needs the vbn mirror at L=2 and costs tail matching, so it is not made yet, and the miss stays listed.
+- **Fast and hot as a sign-off corner.** The locked limits gained ff_hot (ff, 1.62 V, 85 C, low passives), the crossing above. The sign-off run of that change reads 16.99 MHz there in `multitone_high` and 9.25 MHz in `multitone_low`, and `core_ac` misses its 20 MHz cutoff (16.80 MHz), its 10 MHz group-delay variation (2.89 %) and its 20 MHz stopband (-12.38 dB), all on the extracted block. `tuning_range` gives no value there, because the replica's Gm at vtune = 0 V is already 87 uS, 2.5 times its turn-on level, and with `core_fc_high` missed without it the fault `c3_switch_on_vdd` can catch nothing. A `core_ac` run at ff, 1.98 V, 85 C with low passives (`signoff sim` at ff_hot with vdd=1.98) reads 16.96 MHz and 9.25 MHz, so the 20 MHz miss holds at both supply ends. That run stops after both cutoffs on the frequency of its 10 MHz supply-to-common-mode peak, because no swept point lies within 1e-6 dB of the peak that `meas` interpolates. The datasheet had said that the loop holds the cutoff over process, supply and temperature and showed four corners. It now names the exception, shows ff_hot, and every miss there stands in `signoff/pending`. No circuit was changed.
 
 ## The drawn block in the whole filter
 
