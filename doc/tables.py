@@ -23,6 +23,7 @@ NOISE_CUTOFF_TOLERANCE = 0.01
 MARKER = re.compile(r"<!-- tables\.py: (\w+) -->\n.*?<!-- end -->", re.S)
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 POINT = re.compile(r"^(?P<corner>\w+)(?P<changes>(?: \w+=\S+)*)$")
+NOT_MEASURED = "not measured"  # a corner whose run signoff voided
 SOURCES = {"extracted": "extracted", "schematic": "schematic", "model": "model", "drawn": "drawn layout"}
 
 
@@ -274,6 +275,34 @@ def load_run(runs, config, allow_changed=False):
     return Run(config, folder, report, hashlib.sha256(raw).hexdigest(), values, read_status(report, config, path), changed)
 
 
+def unmeasured(run, row):
+    """Corners at which signoff reports that the run of a row's bench gave no value."""
+    status, text = run.status[row.name]
+    match = re.search(r"runs? gave no value: (.*)", text)
+    if status != "fail" or not match:
+        return []
+    return [corner for corner in run.config.corners if re.search(rf"\bat {re.escape(corner)}\b", match.group(1))]
+
+
+def voided(run, bench, corner):
+    return any(corner in unmeasured(run, row) for row in run.config.rows if row.bench == bench)
+
+
+def row_values(run, name):
+    """A row's values; signoff writes none for a row that a voided run left open, so those come from the logs."""
+    values = run.values.get(name, [])
+    row = next(one for one in run.config.rows if one.name == name)
+    missing = unmeasured(run, row)
+    if values or not missing:
+        return values
+    bench, figure = row.figure.split(".", 1)
+    found = []
+    for corner in run.config.corners:
+        if corner not in missing:
+            found += [Value(corner, corner, value, "") for value in printed(run, bench, corner, figure) or []]
+    return found
+
+
 def bench_source(run, bench):
     """extracted where a bench's cells hold a drawn block's extracted netlist, schematic where they do not."""
     if bench == "model":
@@ -374,26 +403,29 @@ def worst(row, values):
 # README RESULTS
 
 def row_cells(run, row, pending):
-    values = run.values.get(row.name, [])
+    values = row_values(run, row.name)
     if not values:
         reason = pending_reason(pending, run.config.name, row.name) or run.status[row.name][1]
         return ["not measured", reason, f"`{row.bench}`", SOURCES["model"] if row.bench == "model" else "none"]
     typical = [value for value in values if value.corner == "tt"]
     if values[0].corner == "drawn":
         return [series(row, values), "no corner", f"`{row.bench}`", SOURCES["drawn"]]
-    first = series(row, typical) if typical else "not run at tt"
+    missing = unmeasured(run, row)
+    first = series(row, typical) if typical else "not measured" if "tt" in missing else "not run at tt"
     if typical and values[0].statistic:
         first += f" ({values[0].statistic} of {values[0].samples} samples)"
     places = {value.where for value in values}
     chosen = worst(row, values)
     if chosen is None:
         last = "no limit"
-    elif places == {"tt"} or values[0].statistic:
+    elif (places == {"tt"} and not missing) or values[0].statistic:
         last = "tt only"
     else:
         last = f"{quantity(row, chosen.value)} at {chosen.where}"
     if any(row.missed(value.value) for value in values):
         last += " (missed)"
+    if missing:
+        last += f", not measured at {', '.join(missing)}"
     return [first, last, f"`{row.bench}`", SOURCES[bench_source(run, row.bench)]]
 
 
@@ -417,8 +449,10 @@ def results_block(ip, block, pending):
     for run in (ip, block):
         for row in run.config.rows:
             status, text = run.status[row.name]
-            if row.name in run.values and (status == "fail" or status.startswith("missed")):
-                notes.append(f"`{row.name}` is missed: {pending_reason(pending, run.config.name, row.name) or text}.")
+            values = row_values(run, row.name)
+            if values and (status == "fail" or status.startswith("missed")):
+                verb = "is missed" if any(row.missed(value.value) for value in values) else "is not measured at every corner"
+                notes.append(f"`{row.name}` {verb}: {pending_reason(pending, run.config.name, row.name) or text}.")
     return lines, notes
 
 
@@ -438,10 +472,13 @@ def line_values(run, line):
     """Value at each corner of the configuration, None where the bench did not run there."""
     found = {}
     for corner in run.config.corners:
+        if voided(run, line.bench, corner):
+            found[corner] = NOT_MEASURED
+            continue
         if line.figure:
             values = printed(run, line.bench, corner, line.figure)
         else:
-            values = [value.value for value in run.values.get(line.row, []) if value.corner == corner and value.where == corner] or None
+            values = [value.value for value in row_values(run, line.row) if value.corner == corner and value.where == corner] or None
         if values is not None and line.index >= len(values):
             raise TablesError(f"{run.folder}/spec/{line.bench}/{corner}: {line.figure or line.row} has no value number {line.index + 1}")
         found[corner] = None if values is None else values[line.index]
@@ -460,6 +497,9 @@ def corner_table(run, rows, lines, limits=True):
             value = values[corner]
             if value is None:
                 cells.append("not run")
+                continue
+            if value is NOT_MEASURED:
+                cells.append("not measured")
                 continue
             cell = number(value * line.scale * (100 if row and row.percent else 1))
             applies = row and (not row.corners or corner in row.corners)

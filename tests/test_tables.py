@@ -179,6 +179,47 @@ def test_numbers():
     assert tables.number(56163.0069) == "56,163"
 
 
+# RUNS THAT GAVE NO VALUE
+
+def void_margin(project, corner):
+    """signoff voids the margin row when its run at one corner gives no value, and writes no value of it."""
+    items = [dict(item) for item in report()["checks"]["spec"]["items"]]
+    items[2].update(status="fail", text=f"1 of 2 runs gave no value: at {corner}, the measure pm found nothing; see run.log")
+    (project / "runs" / "ip" / "report.json").write_text(json.dumps(report(items)))
+    (project / "runs" / "ip" / "spec" / "values.csv").write_text(values_csv(margin=()))
+    other = "ss_cold" if corner == "tt" else "tt"
+    log = project / "runs" / "ip" / "spec" / "ac" / other / "run.log"
+    log.write_text(log.read_text() + f"margin_deg = {72.5 if other == 'tt' else 64.0}\n")
+    return load(project)
+
+
+def test_a_voided_run_is_not_measured_and_the_other_corner_comes_from_its_log(project):
+    run = void_margin(project, "ss_cold")
+    assert tables.unmeasured(run, row(run, "margin")) == ["ss_cold"]
+    assert tables.row_cells(run, row(run, "margin"), {})[:2] == ["72.5 deg", "72.5 deg at tt, not measured at ss_cold"]
+    lines = [tables.Line("Margin", "ac", row="margin"), tables.Line("UGF", "ac", "ugf_mhz")]
+    table = tables.corner_table(run, {one.name: one for one in run.config.rows}, lines)
+    assert table[2] == "| Margin | 72.5 | not measured | 60 deg or more | `ac` | extracted |"
+    assert table[3] == "| UGF | 0.60 | not measured | none | `ac` | extracted |"
+
+
+def test_a_voided_run_at_typical_is_not_measured_there(project):
+    run = void_margin(project, "tt")
+    assert tables.row_cells(run, row(run, "margin"), {})[:2] == ["not measured", "64.0 deg at ss_cold, not measured at tt"]
+    lines, notes = tables.results_block(run, run, {})
+    assert "`margin` is not measured at every corner: 1 of 2 runs gave no value: at tt, the measure pm found nothing; see run.log." in notes
+
+
+def test_a_failed_row_with_values_is_not_voided(project):
+    items = [dict(item) for item in report()["checks"]["spec"]["items"]]
+    items[2].update(status="fail", text="55 deg (at least 60) at ss_cold")
+    (project / "runs" / "ip" / "report.json").write_text(json.dumps(report(items)))
+    run = load(project)
+    assert tables.unmeasured(run, row(run, "margin")) == []
+    with pytest.raises(tables.TablesError, match="printed no phase_deg"):
+        tables.corner_table(run, {}, [tables.Line("Phase", "ac", "phase_deg")])
+
+
 # MISSING OR GARBLED INPUT
 
 def test_a_missing_run_fails(project):
