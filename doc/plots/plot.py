@@ -51,7 +51,8 @@ def main(runs):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         waves = measure.read_waves(runs / "startup" / corner / "enable.txt")
-        centres, means = measure.period_means(waves["time"], waves["v(xdut.vtune)"], 0, 8e-6)
+        _, period, _ = measure.clock_step(waves["time"], waves["v(phi1)"])
+        centres, means = measure.period_means(waves["time"], waves["v(xdut.vtune)"], 0, 8e-6, period)
         axes.plot(centres * 1e6, means, label=corner)
     axes.axvline(1, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time (us), enable at 1 us")
