@@ -471,6 +471,7 @@ class Line:
 def line_values(run, line):
     """Value at each corner of the configuration, None where the bench did not run there."""
     found = {}
+    row_series = [] if line.figure else row_values(run, line.row)
     for corner in run.config.corners:
         if voided(run, line.bench, corner):
             found[corner] = NOT_MEASURED
@@ -478,7 +479,7 @@ def line_values(run, line):
         if line.figure:
             values = printed(run, line.bench, corner, line.figure)
         else:
-            values = [value.value for value in row_values(run, line.row) if value.corner == corner and value.where == corner] or None
+            values = [value.value for value in row_series if value.corner == corner and value.where == corner] or None
         if values is not None and line.index >= len(values):
             raise TablesError(f"{run.folder}/spec/{line.bench}/{corner}: {line.figure or line.row} has no value number {line.index + 1}")
         found[corner] = None if values is None else values[line.index]
