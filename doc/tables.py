@@ -288,10 +288,9 @@ def voided(run, bench, corner):
     return any(corner in unmeasured(run, row) for row in run.config.rows if row.bench == bench)
 
 
-def row_values(run, name):
+def row_values(run, row):
     """A row's values; signoff writes none for a row that a voided run left open, so those come from the logs."""
-    values = run.values.get(name, [])
-    row = next(one for one in run.config.rows if one.name == name)
+    values = run.values.get(row.name, [])
     missing = unmeasured(run, row)
     if values or not missing:
         return values
@@ -403,7 +402,7 @@ def worst(row, values):
 # README RESULTS
 
 def row_cells(run, row, pending):
-    values = row_values(run, row.name)
+    values = row_values(run, row)
     if not values:
         reason = pending_reason(pending, run.config.name, row.name) or run.status[row.name][1]
         return ["not measured", reason, f"`{row.bench}`", SOURCES["model"] if row.bench == "model" else "none"]
@@ -449,7 +448,7 @@ def results_block(ip, block, pending):
     for run in (ip, block):
         for row in run.config.rows:
             status, text = run.status[row.name]
-            values = row_values(run, row.name)
+            values = row_values(run, row)
             if values and (status == "fail" or status.startswith("missed")):
                 verb = "is missed" if any(row.missed(value.value) for value in values) else "is not measured at every corner"
                 notes.append(f"`{row.name}` {verb}: {pending_reason(pending, run.config.name, row.name) or text}.")
@@ -471,7 +470,7 @@ class Line:
 def line_values(run, line):
     """Value at each corner of the configuration, None where the bench did not run there."""
     found = {}
-    row_series = [] if line.figure else row_values(run, line.row)
+    row_series = [] if line.figure else row_values(run, next(row for row in run.config.rows if row.name == line.row))
     for corner in run.config.corners:
         if voided(run, line.bench, corner):
             found[corner] = NOT_MEASURED
@@ -500,7 +499,7 @@ def corner_table(run, rows, lines, limits=True):
                 cells.append("not run")
                 continue
             if value is NOT_MEASURED:
-                cells.append("not measured")
+                cells.append(NOT_MEASURED)
                 continue
             cell = number(value * line.scale * (100 if row and row.percent else 1))
             applies = row and (not row.corners or corner in row.corners)
